@@ -1,0 +1,69 @@
+* ------------------------------------------------------------------------------
+* dcloop.spice  DC cancellation integrator and input sinks
+* ------------------------------------------------------------------------------
+* junction areas: diffusion 0.29 um at the ends, 0.28 um between fingers
+.subckt dcloop vdd vss sensep sensen in inr ib
+
+* ---------------------------------------------------------------- sink reference
+* 1/6 replica of a sink, 20 uA from ib
+xmrep   ib     ib     srep   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=3.08 ps=3.08
+xrrep   srep   vss    vss         sky130_fd_pr__res_high_po w=5.73 l=25
+
+* gate filter of the standing sink, 0.5 Mohm and 10 pF, 30 kHz
+xrgs    ib     gst    vss         sky130_fd_pr__res_high_po w=0.35 l=525
+xcgs    gst    vss                sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* ---------------------------------------------------------------- sinks
+* standing sink on inr, 6 replicas, 120 uA
+xmst    inr    gst    sst    vss  sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=6 ad=2.1 as=2.85 pd=1.68 ps=7.28
+xrst0   sst    vss    vss         sky130_fd_pr__res_high_po w=5.73 l=25
+xrst1   sst    vss    vss         sky130_fd_pr__res_high_po w=5.73 l=25
+xrst2   sst    vss    vss         sky130_fd_pr__res_high_po w=5.73 l=25
+xrst3   sst    vss    vss         sky130_fd_pr__res_high_po w=5.73 l=25
+xrst4   sst    vss    vss         sky130_fd_pr__res_high_po w=5.73 l=25
+xrst5   sst    vss    vss         sky130_fd_pr__res_high_po w=5.73 l=25
+
+* signal sink on in, 800 uA at ss_cold with in at 0.55 V
+* 250 ohm, close to the most that keeps 800 uA of range
+xmsk    in     vsink  ssk    vss  sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=6 ad=2.1 as=2.85 pd=1.68 ps=7.28
+xrsk0   ssk    vss    vss         sky130_fd_pr__res_high_po w=5.73 l=25
+xrsk1   ssk    vss    vss         sky130_fd_pr__res_high_po w=5.73 l=25
+xrsk2   ssk    vss    vss         sky130_fd_pr__res_high_po w=5.73 l=25
+xrsk3   ssk    vss    vss         sky130_fd_pr__res_high_po w=5.73 l=25
+xrsk4   ssk    vss    vss         sky130_fd_pr__res_high_po w=5.73 l=25
+xrsk5   ssk    vss    vss         sky130_fd_pr__res_high_po w=5.73 l=25
+
+* ---------------------------------------------------------------- integrator bias
+* 20 uA replica copy, then 20:1 and 10:1 steps down to 100 nA
+xmcp    pb     ib     scp    vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=3.08 ps=3.08
+xrcp    scp    vss    vss         sky130_fd_pr__res_high_po w=5.73 l=25
+xmpb    pb     pb     vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=4 nf=20 ad=2.8 as=3.1 pd=5.6 ps=8.2
+xmpc    nb     pb     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xmnb    nb     nb     vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=4 nf=10 ad=1.4 as=1.7 pd=2.8 ps=5.4
+xmnc    pt     nb     vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xmpt    pt     pt     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=1.58 ps=1.58
+
+* ---------------------------------------------------------------- integrator
+* 100 nA tail, 5 mV/us into 20 pF
+xmtl    tail   pt     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=1.58 ps=1.58
+* weak inversion, w*l = 8 um^2, bulk on the tail to keep the threshold low
+xmi1    o1a    sensen tail   tail sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=16.6 ps=16.6
+xmi2    o1     sensep tail   tail sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=16.6 ps=16.6
+xml1    o1a    o1a    vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xml2    o1     o1a    vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=1.58 ps=1.58
+* second stage, 1 uA, gm2 about 20 gm1
+xm6     vctl   o1     vss    vss  sky130_fd_pr__nfet_01v8 w=20 l=4 nf=20 ad=2.8 as=3.1 pd=5.6 ps=8.2
+xm7     vctl   pt     vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=4 nf=10 ad=1.4 as=1.7 pd=2.8 ps=5.4
+* Miller capacitor, 20 pF
+xcm     o1     vctl               sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+* ---------------------------------------------------------------- vctl filter
+* 80 kohm and 2 pF plus the sink gate, about 800 kHz
+xrf     vctl   vsink  vss         sky130_fd_pr__res_high_po w=0.69 l=170
+xcf     vsink  vss                sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* wire loads (estimated)
+cw_in     in     vss  20f
+cw_inr    inr    vss  20f
+cw_vctl   vctl   vss  10f
+.ends
