@@ -4,10 +4,12 @@
 VENV    := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL := ac noise thd eye power loop startup
+BLOCKS  := frontend_ac postamp_ac buffer_ac dcloop_ac bias_start
+CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build check test signoff
+.PHONY: all build check test signoff blocks offset-zero
 
 # ---------------------------------------------------------------- main job
 all: build
@@ -30,3 +32,11 @@ signoff: build
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# ---------------------------------------------------------------- block benches, outside CI
+blocks: build
+	signoff sim signoff/camtia.toml $(BLOCKS) --corner $(CORNERS) --out build/signoff/blocks
+
+# ---------------------------------------------------------------- offset at zero photocurrent, outside CI
+offset-zero: build
+	signoff sim signoff/camtia.toml offset --corner $(CORNERS) --at iavg=0 --out build/signoff/offset-zero

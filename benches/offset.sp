@@ -2,7 +2,8 @@ camtia offset: differential output at 500 uA
 .include channel.inc
 .nodeset v(xdut.xloop.vctl)=1.25 v(xdut.xloop.vsink)=1.25
 
-ipd vdd in dc 500u
+.param iavg=500u
+ipd vdd in dc {iavg}
 
 .control
 optran 1 1 1 1u 1m 0

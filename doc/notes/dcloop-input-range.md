@@ -12,4 +12,4 @@ The table gives the highest common mode at which fu_hz is still within 5% of its
 
 The buffer output is lowest at ss_cold, where the followers' Vgs is largest, so the buffer must keep outp and outn at 0.7 V or less there.
 
-Shown by the dcloop_ac deck at ss_cold with vcm set to 0.7, 0.8, 0.9 and 1.0 V (private copies of the signoff run deck in /tmp/camtia-dcloop, cmtest.sh).
+Shown by the dcloop_ac deck at ss_cold with vcm set to 0.7, 0.8, 0.9 and 1.0 V (scratch copies of the signoff run deck, not kept in the project).

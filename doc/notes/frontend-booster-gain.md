@@ -2,7 +2,7 @@
 
 ## 1. Failure
 
-The first cut had M1 at W=60 um and R1 at about 970 ohm (l=3 um). The booster gain A = gm2 R1 came out at 2.3 at ss_cold, 4.9 at tt and 6.6 at ff_cold, against 1 to 2 in the plan. The transfer from I_pd into M1's channel peaked by 4.8 dB at tt, and the transimpedance by 3 to 7 dB. It was seen in the one-side scratch bench, and frontend_ac now prints the same figures as a_boost, q and peaking_db:
+The first cut had M1 at W=60 um and R1 at about 970 ohm (l=3 um). The booster gain A = gm2 R1 came out at 2.3 at ss_cold, 4.9 at tt and 6.6 at ff_cold, against 1 to 2 in the architecture budget. The transfer from I_pd into M1's channel peaked by 4.8 dB at tt, and the transimpedance by 3 to 7 dB. It was seen in the one-side scratch bench, and frontend_ac now prints the same figures as a_boost, q and peaking_db:
 
     signoff sim signoff/camtia.toml frontend_ac --corner ff_cold --out build/signoff/frontend
 

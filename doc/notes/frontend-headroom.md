@@ -8,7 +8,7 @@ The first cut used M4 at W=20 um and L=0.5 um. At ss_cold `outs` sat at 0.750 V 
 
 ## 2. Cause
 
-The kit's nfet_01v8 at L=0.5 um has a threshold of 0.70 V at ss and -40 C (0.62 V at tt), against the 0.64 V in the plan's headroom table. With gm/ID near 7.7, Vgs4 was 0.88 to 0.96 V at ss_cold, so `outs` could not reach 0.88 V at 1.71 V.
+The kit's nfet_01v8 at L=0.5 um has a threshold of 0.70 V at ss and -40 C (0.62 V at tt), against the 0.64 V in the architecture's headroom table. With gm/ID near 7.7, Vgs4 was 0.88 to 0.96 V at ss_cold, so `outs` could not reach 0.88 V at 1.71 V.
 
 ## 3. Fix
 

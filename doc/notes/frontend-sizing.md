@@ -17,7 +17,7 @@ The devices of one side are listed below, with the operating point at tt.
 | M1 | nfet_01v8 | 12 / 0.15 | 4 | 508 uA, gm/ID 7.1, Vdsat 0.16 V | narrow, so Vgs1 takes up the headroom that R1 would otherwise see |
 | M2 | nfet_01v8 | 220 / 0.5 | 44 | 283 uA, gm/ID 18 | weak inversion, holds `in` at 0.61 V at ss_cold |
 | R1 | res_high_po | 1.41 / 0.6 | | 416 ohm | low, so the input section's Q stays at 0.8 or less at ff_cold |
-| M3 | nfet_01v8 | 16 x (2 / 1) | 1 each | 391 uA, gm/ID 5.9 | units matched to the vb3 diode |
+| M3 | nfet_01v8 | 32 / 1 | 16 | 391 uA, gm/ID 5.9 | fingers of the W=2 L=1 unit of the vb3 diode |
 | M4 | nfet_01v8 | 80 / 1 | 16 | 508 uA, gm 4.3 mS, gm/ID 8.4 | L of 1 um has a lower threshold than 0.5 um, which lifts `outs` at ss_cold |
 | M5 | pfet_01v8 | 16 / 0.15 | 4 | no current, R5 182 ohm | gm4 R5 near 0.8 keeps the response flat |
 | Cpd (replica) | cap_mim_m3_1 | 10 / 10 | | 200 fF | dummy photodiode |
@@ -31,10 +31,10 @@ The bench feeds the block as the bias and DC loop blocks will. Each fixture is l
 | node | fixture in frontend_ac | note |
 |---|---|---|
 | vb3 | two W=2 L=1 nfet units, diode connected, fed by an ideal 50 uA | gives 25 uA a unit; vb3 is 0.88 to 0.93 V |
-| vb5 | tied to vss | requested of the bias block, see frontend-vb5.md |
+| vb5 | tied to vss | requested of the bias block, see the note "frontend: vb5 reference" |
 | sinks on `in` and `inr` | one W=4 L=1 nfet each, mirrored 1:1 from a diode fed by an ideal 120 uA | standing current only; the real signal sink is larger and adds drain capacitance on `in` |
 | photodiode | 200 fF to vss and an AC current source into `in` | |
-| post-amplifier load | 60 fF on `outs` and on `outr` | assumed input of the first differential pair |
+| post-amplifier load | 60 fF on `outs` and on `outr` when these figures were taken | the bench now loads `outs` and `outr` with the post-amplifier itself, its buffer and 150 fF receiver inputs |
 
 ## 4. Figures at the five corners
 
@@ -50,7 +50,7 @@ The node table and the AC and noise figures printed by frontend_ac are given bel
 | i_m2_ua | 283 | 22 | 128 | 509 | 718 | about 200 |
 | i_vdd_ma, both sides | 1.58 | 1.06 | 1.26 | 2.04 | 2.45 | 1.45 at tt |
 | gm4_ms | 4.29 | 4.99 | 3.80 | 5.13 | 3.92 | about 4 |
-| gm4_r5 | 0.78 | 1.06 | 0.83 | 0.76 | 0.61 | near 1.5 in the plan |
+| gm4_r5 | 0.78 | 1.06 | 0.83 | 0.76 | 0.61 | near 1.5 in the architecture budget |
 | a_boost | 2.15 | 0.28 | 1.09 | 3.41 | 3.51 | 1 to 2 |
 | zt_dbohm | 47.3 | 45.9 | 48.3 | 45.8 | 48.1 | 48 at tt |
 | bw_mhz | 2509 | 1888 | 1686 | 3547 | 2514 | |
@@ -67,6 +67,6 @@ The figures are defined as follows. zt_dbohm is V(outs)/I_pd at 1 MHz, bw_mhz is
 
 ## 5. Open points
 
-Four targets of the plan are not met by this cut. The booster gain spans 0.28 to 3.5 (frontend-booster-gain.md), the noise of one side is 17 to 18 pA/rtHz against 14 (frontend-noise.md), the output pole is 3.5 to 3.7 GHz at the hot corners (frontend-peaking.md), and the transimpedance is 47.3 dBohm at tt and 45.8 dBohm at ff_cold, about 0.7 dB under the plan at tt (frontend-headroom.md). The booster's current also puts the frontend at 1.58 mA at tt, 0.13 mA over its share of the power budget, and at 2.45 mA at ff_hot.
+Four targets of the architecture are not met by this cut. The booster gain spans 0.28 to 3.5 (the note "frontend: booster gain and input section Q"), the noise of one side is 17 to 18 pA/rtHz against 14 (the note "frontend: noise of one side above budget"), the output pole is 3.5 to 3.7 GHz at the hot corners (the note "frontend: active-inductor peaking and the output pole"), and the transimpedance is 47.3 dBohm at tt and 45.8 dBohm at ff_cold, about 0.7 dB under the architecture at tt (the note "frontend: headroom at ss_cold"). The booster's current also puts the frontend at 1.58 mA at tt, 0.13 mA over its share of the power budget, and at 2.45 mA at ff_hot.
 
 At ss_cold the booster carries only 22 uA and `g1` sits 10 mV under vdd. Should the supply fall further, M2 turns off and M1 becomes a follower from `g1`, so `in` and `outs` both track vdd and M1's margin holds. At 1.62 V the bench still reads a margin of 0.107 V.

@@ -21,6 +21,6 @@ The response is sensitive to vb5. The table below is from a copy of frontend_ac 
 | 0.25 | 0.97 | 1.24 | 1.69 | 1.50 |
 | 0.6 | 1.79 | 4.63 | 9.93 | 4.78 |
 
-The present bias block gives 0.12 to 0.25 V (bias-vb5-headroom.md), which costs up to 1.4 dB of peaking at ss_cold, and the wider diode proposed there (about 0.6 V at tt) does not work with this M5.
+A bias block with a diode on vb5 gave 0.12 to 0.25 V (the note "bias: vb5 diode does not fit the supply"), which cost up to 1.4 dB of peaking at ss_cold, and a wider diode (about 0.6 V at tt) does not work with this M5. The bias block now ties vb5 to vss through 10 kohm of res_high_po.
 
     signoff sim signoff/camtia.toml frontend_ac --corner ss_cold --out build/signoff/frontend
