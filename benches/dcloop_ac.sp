@@ -37,6 +37,8 @@ xr     vdd2   0      sp2 sn2 in2 inr2 ib2 dcloop
 .nodeset v(xd.vctl)=1.0 v(xd.vsink)=1.0 v(xr.vctl)=1.6 v(xr.vsink)=1.6
 
 .control
+optran 1 1 1 1u 1m 0
+
 * i_sink_ua reads 500 only when the operating point converged, because a
 * transient fallback cannot charge the 1 F feedback capacitor
 op

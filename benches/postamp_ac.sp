@@ -32,7 +32,7 @@ cl1     outp  0     150f
 cl2     outn  0     150f
 
 .control
-set num_threads=1
+optran 1 1 1 1u 1m 0
 op
 
 * node table

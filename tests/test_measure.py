@@ -215,3 +215,12 @@ def test_residual_sink_railed_is_not_void():
 def test_residual_missing_value():
     assert "not measured" in measure.residual_fault(math.nan, 0.8, 1.8)
     assert "not measured" in measure.residual_fault(1.0, None, 1.8)
+
+
+def test_eye_worst_zero_sets_opening():
+    bits = measure.prbs7() * 2
+    time, value = eye_wave(bits)
+    bump = (time > 2e-9 + 150 * 800e-12) & (time < 2e-9 + 190 * 800e-12)
+    value = np.where(bump & (value < 0), -0.01, value)
+    opening, _ = measure.eye_opening(time, value, bits, 800e-12, 2e-9, skip=127)
+    assert opening == pytest.approx(0.06, rel=1e-6)

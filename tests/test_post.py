@@ -131,3 +131,9 @@ def test_dr_step_without_noise_fails(run, capsys):
     write_real(run / "dr_200.dat", time, np.sin(2 * np.pi * stimulus.THD_FREQUENCY * time))
     (run / "run.log").write_text("residual_mv = 1.0\n")
     assert post.main(["dr"]) == 1
+
+
+@pytest.mark.parametrize("order", [("0.8", "-250.0"), ("-250.0", "0.8")])
+def test_residual_any_unsettled_point_voids(run, capsys, order):
+    (run / "run.log").write_text("".join(f"residual_mv = {residual}\nvctl = 0.9\n" for residual in order))
+    assert post.main(["residual"]) == 1
