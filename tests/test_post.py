@@ -74,28 +74,19 @@ def test_thd_step(run, capsys):
     assert figures(capsys.readouterr().out)["thd_pct"] == pytest.approx(2.5, rel=1e-3)
 
 
-def test_loop_step_takes_worst_of_both(run, capsys):
+@pytest.mark.parametrize("worse", [500, 0])
+def test_loop_step_takes_worst_of_both(run, capsys, worse):
     frequency = np.logspace(2, 9, 701)
     s = 2j * np.pi * frequency
-    for current, corner, pole in ((0, 20e3, None), (500, 60e3, 60e3)):
+    for current in (0, 500):
+        corner, pole = (60e3, 60e3) if current == worse else (20e3, None)
         gain = 2 * np.pi * corner / s / (1 + (s / (2 * np.pi * pole) if pole else 0))
         write_complex(run / f"loop_{current}.dat", frequency, 1400 / (1 + gain))
     assert post.main(["loop"]) == 0
     found = figures(capsys.readouterr().out)
-    assert found["fl_khz"] == found["fl500_khz"] > found["fl0_khz"]
-    assert found["pm_deg"] == found["pm500_deg"] < found["pm0_deg"]
-
-
-def test_loop_step_worst_in_other_order(run, capsys):
-    frequency = np.logspace(2, 9, 701)
-    s = 2j * np.pi * frequency
-    for current, corner, pole in ((0, 60e3, 60e3), (500, 20e3, None)):
-        gain = 2 * np.pi * corner / s / (1 + (s / (2 * np.pi * pole) if pole else 0))
-        write_complex(run / f"loop_{current}.dat", frequency, 1400 / (1 + gain))
-    assert post.main(["loop"]) == 0
-    found = figures(capsys.readouterr().out)
-    assert found["fl_khz"] == found["fl0_khz"] > found["fl500_khz"]
-    assert found["pm_deg"] == found["pm0_deg"] < found["pm500_deg"]
+    better = 500 - worse
+    assert found["fl_khz"] == found[f"fl{worse}_khz"] > found[f"fl{better}_khz"]
+    assert found["pm_deg"] == found[f"pm{worse}_deg"] < found[f"pm{better}_deg"]
 
 
 def test_loop_step_missing_file(run, capsys):
