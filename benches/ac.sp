@@ -15,7 +15,8 @@ ac dec 40 1e5 2e10
 let zdb = db(v(outp)-v(outn))
 meas ac zt_dbohm find zdb at=1e6
 let zlow = zt_dbohm - 3
-meas ac bw_hz when zdb=zlow fall=last
+* the first fall through -3 dB, so a dip in band cannot be skipped
+meas ac bw_hz when zdb=zlow fall=1
 meas ac zpeak max zdb from=1e6 to=2e10
 let bw_mhz = bw_hz/1e6
 let peaking_db = zpeak - zt_dbohm
