@@ -6,11 +6,11 @@ bias_start  bias start-up after a 1 us and a 100 us supply ramp
 
 * ---------------------------------------------------------------- fast ramp
 vdd1   vdd1   0  pwl(0 0 1u {vdd})
-xb1    vdd1   0  vb3a vb5a ipa1 ibu1 ilo1 bias
+xb1    vdd1   0  vb3a vb5a ipa1 ibu1 ilo1 vbpa bias
 
 * ---------------------------------------------------------------- slow ramp
 vdd2   vdd2   0  pwl(0 0 100u {vdd})
-xb2    vdd2   0  vb3b vb5b ipa2 ibu2 ilo2 bias
+xb2    vdd2   0  vb3b vb5b ipa2 ibu2 ilo2 vbpb bias
 
 * ---------------------------------------------------------------- stand-ins
 * current outputs into the receiving diodes (postamp, buffer and dcloop

@@ -5,13 +5,14 @@ frontend_ac  frontend operating point, transimpedance, input section and noise
 .include ../cells/frontend.spice
 .include ../cells/postamp.spice
 .include ../cells/buffer.spice
+.include ../cells/bias.spice
 
 vdd   vdd 0 {vdd}
-Xdut  vdd 0 in inr outs outr vb3 vb5 frontend
+Xdut  vdd 0 in inr outs outr vb3 vb5 vbp frontend
 
-* photodiode
+* photodiode, cathode at vdd as in the channel
 Ipd   0 in dc 0 ac 1
-Cpd   in 0 200f
+Cpd   vdd in 200f
 
 * cancellation sinks at the standing current
 Isink 0 gsink 120u
@@ -33,10 +34,18 @@ Ipa   vddl ibpa 100u
 Ibf   vddl ibbf 100u
 Xpa   vddl 0 outs outr pap pan ibpa postamp
 Xbuf  vddl 0 pap pan outp outn ibbf buffer
+
+* bias block on the second supply, so that i(vdd) stays the frontend's own;
+* only its booster gate line vbp is used, the other outputs go to stand-in diodes
+Xbias vddl 0 vb3x vb5x iba ibb ibl vbp bias
+XMda  iba iba 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+XMdb  ibb ibb 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+XMdl  ibl ibl 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 Clp   outp 0 150f
 Cln   outn 0 150f
 
-.nodeset v(in)=0.6 v(inr)=0.6 v(outs)=0.95 v(outr)=0.95 v(xdut.g1)=1.6 v(xdut.g1r)=1.6
+.nodeset v(in)=0.6 v(inr)=0.6 v(outs)=0.95 v(outr)=0.95 v(xdut.g1)=1.45 v(xdut.g1r)=1.45
+.nodeset v(xbias.n1)=0.64 v(xbias.n2)=0.67 v(xbias.x)=1.11 v(xbias.g)=0.81 v(xbias.y)=0.65
 
 .control
 optran 1 1 1 1u 1m 0
@@ -68,7 +77,15 @@ let gm4_ms    = gm4*1e3
 let gmid4     = gm4/@m.xdut.xm4.msky130_fd_pr__nfet_01v8[id]
 let r5_ohm    = 1/@m.xdut.xm5.msky130_fd_pr__pfet_01v8[gds]
 let gm4_r5    = gm4*r5_ohm
-let a_boost   = gm2*(v(vdd) - v(xdut.g1))/@m.xdut.xm2.msky130_fd_pr__nfet_01v8[id]
+let r1_ohm    = @r.xdut.xr1.rhead[resistance] + @r.xdut.xr1.rbody[resistance]
+let a_boost   = gm2*r1_ohm
+let i_mb_ua   = abs(@m.xdut.xmb.msky130_fd_pr__pfet_01v8[id])*1e6
+let mb_drop   = v(vdd) - v(xdut.g1)
+let mb_margin = mb_drop - abs(@m.xdut.xmb.msky130_fd_pr__pfet_01v8[vdsat])
+let v_vbp     = v(vdd) - v(vbp)
+let i_bp_ua   = abs(@m.xbias.xmp9.msky130_fd_pr__pfet_01v8[id])*1e6
+let vdsat_mb  = @m.xdut.xmb.msky130_fd_pr__pfet_01v8[vdsat]
+let c_g1_ff   = (@m.xdut.xm1.msky130_fd_pr__nfet_01v8[cgg] + @m.xdut.xm2.msky130_fd_pr__nfet_01v8[cdd] + @m.xdut.xmb.msky130_fd_pr__pfet_01v8[cdd])*1e15 + 5
 
 * device capacitance on in, photodiode and sink left out, Miller on M2 not counted
 let c_m2_ff   = @m.xdut.xm2.msky130_fd_pr__nfet_01v8[cgg]*1e15
@@ -76,7 +93,8 @@ let c_m1_ff   = (@m.xdut.xm1.msky130_fd_pr__nfet_01v8[css] + @m.xdut.xm1.msky130
 let c_m3_ff   = (@m.xdut.xm3.msky130_fd_pr__nfet_01v8[cdd] + @m.xdut.xm3.msky130_fd_pr__nfet_01v8[capbd])*1e15
 let c_in_ff   = c_m2_ff + c_m1_ff + c_m3_ff + 10
 print v_in v_inr v_outs v_outr v_g1 v_g1r v_g4 m1_margin m1r_margin m3_margin
-print i_m4_ua i_m4r_ua i_m2_ua i_vdd_ma gm4_ms gmid4 r5_ohm gm4_r5 a_boost
+print i_m4_ua i_m4r_ua i_m2_ua i_mb_ua i_vdd_ma gm4_ms gmid4 r5_ohm gm4_r5
+print a_boost r1_ohm mb_drop mb_margin v_vbp i_bp_ua vdsat_mb c_g1_ff
 print c_in_ff c_m2_ff c_m1_ff c_m3_ff
 
 *------------------------------------------------------------------------------
@@ -144,6 +162,8 @@ let s = integ(("onoise.m.xdut.xm1.msky130_fd_pr__nfet_01v8"^2 + "onoise.m.xdut.x
 let n_m1_ua = sqrt(s[nlast])*1e6
 let s = integ(("onoise.m.xdut.xm2.msky130_fd_pr__nfet_01v8"^2 + "onoise.m.xdut.xm2r.msky130_fd_pr__nfet_01v8"^2)/gain2)
 let n_m2_ua = sqrt(s[nlast])*1e6
+let s = integ(("onoise.m.xdut.xmb.msky130_fd_pr__pfet_01v8"^2 + "onoise.m.xdut.xmbr.msky130_fd_pr__pfet_01v8"^2)/gain2)
+let n_mb_ua = sqrt(s[nlast])*1e6
 let pres = "onoise_r.xdut.xr1.rbody"^2 + "onoise_r.xdut.xr1.rhead"^2 + "onoise_r.xdut.xr1r.rbody"^2 + "onoise_r.xdut.xr1r.rhead"^2
 let s = integ(pres/gain2)
 let n_r1_ua = sqrt(s[nlast])*1e6
@@ -162,7 +182,7 @@ let d_side_pa = sqrt((p[i100] + "onoise.m.xdut.xm4.msky130_fd_pr__nfet_01v8"[i10
 let d_m3_pa = sqrt(p[i100]/gain2[i100])*1e12
 let d_m4_pa = sqrt("onoise.m.xdut.xm4.msky130_fd_pr__nfet_01v8"[i100]^2/gain2[i100])*1e12
 let d_m5_pa = sqrt("onoise.m.xdut.xm5.msky130_fd_pr__pfet_01v8"[i100]^2/gain2[i100])*1e12
-print in_rms_ua in_total_ua n_bench_ua n_m3_ua n_m4_ua n_m5_ua n_m3r_ua n_m4r_ua n_m5r_ua n_m1_ua n_m2_ua n_r1_ua
+print in_rms_ua in_total_ua n_bench_ua n_m3_ua n_m4_ua n_m5_ua n_m3r_ua n_m4r_ua n_m5r_ua n_m1_ua n_m2_ua n_mb_ua n_r1_ua
 print d_side_pa d_m3_pa d_m4_pa d_m5_pa
 .endc
 

@@ -2,7 +2,7 @@
 * bias.spice  beta multiplier, Vgs/R reference and start-up
 * ------------------------------------------------------------------------------
 * junction areas: diffusion 0.29 um at the ends, 0.28 um between fingers
-.subckt bias vdd vss vb3 vb5 ibpa ibbuf ibloop
+.subckt bias vdd vss vb3 vb5 ibpa ibbuf ibloop vbp
 
 * ---------------------------------------------------------------- beta multiplier
 * weak inversion, 6 uA a branch at tt, ratio 4
@@ -59,6 +59,14 @@ xc3     vb3    vss                sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * vb5 held at vss, M5 fully on
 xr5     vb5    vss    vss         sky130_fd_pr__res_high_po w=0.69 l=20
 
+* ---------------------------------------------------------------- booster gate line
+* constant-gm copy of the beta current for the frontend booster sources
+xmn9    vbp    n1     vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=10.6 ps=10.6
+* one finger of the booster source XMB
+xmp9    vbp    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8 w=15 l=1 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
+* decoupled to vdd, so supply ripple leaves the booster current alone
+xcbp    vbp    vdd                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
 * ---------------------------------------------------------------- current outputs
 * 100 uA, flat
 xmab    ibpa   n2     vdd    vdd  sky130_fd_pr__pfet_01v8 w=80 l=2 nf=20 ad=11.2 as=12.4 pd=5.6 ps=14.2
@@ -76,4 +84,5 @@ cw_vb5    vb5    vss  20f
 cw_ibpa   ibpa   vss  10f
 cw_ibbuf  ibbuf  vss  10f
 cw_ibloop ibloop vss  20f
+cw_vbp    vbp    vss  20f
 .ends
