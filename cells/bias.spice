@@ -62,7 +62,7 @@ xr5     vb5    vss    vss         sky130_fd_pr__res_high_po w=0.69 l=20
 * ---------------------------------------------------------------- booster gate line
 * constant-gm copy of the beta current for the frontend booster sources
 xmn9    vbp    n1     vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=10.6 ps=10.6
-* one finger of the booster source XMB
+* three fingers of the booster source XMB, 1:24
 xmp9    vbp    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8 w=15 l=1 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
 * decoupled to vdd, so supply ripple leaves the booster current alone
 xcbp    vbp    vdd                sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -141,11 +141,15 @@ It stays within -5.6% and +10% of its tt value.
 3. Departures from the budgets
 ==============================
 
-Three block figures of the budgets are not met, and none of them costs a row
-of the specification. The booster gain A runs from 0.27 at ss_cold to 3.5 at
-ff_hot instead of 1 to 2, because the voltage left across R1 moves with the
-corner. The input section's Q is held at 0.78 or less instead, with a low R1
-and a narrow M1. gm4 R5 is 0.6 to 1.1 instead of about 1.5, because at 1.5
-the channel peaks by 2 to 4 dB. The post-amplifier gain moves from 4.8 at
-ff_hot to 10.1 at ss_cold with its tail current from the flat reference, and
-the transimpedance row keeps 1.2 dB of margin at ff_hot.
+The booster M2 now carries a defined current from the PMOS source XMB, fed
+from the bias block's constant-gm line vbp, and R1 is returned to vdd through
+the MIM capacitor XC1. Its gain gm2 R1 is 1.13 to 1.33 over the corners and
+the input section's q is 0.64 or less. The booster current spreads 2.14:1
+(95 uA at ss_cold, 203 uA at ff_hot) against a 2:1 target, because the
+constant-gm reference alone spreads 2.01:1. XMB keeps 36 mV above its Vdsat
+at ss_cold. gm4 R5 is about 0.6 to 0.9 instead of about 1.5, because M1's
+wider drain loads outs and the channel would peak at ss_cold with a narrower
+M5. The frontend figures in section 1 are those of the first cut. The
+post-amplifier gain moves from 4.8 at ff_hot to 10.1 at ss_cold with its tail
+current from the flat reference, and the transimpedance row keeps 1.2 dB of
+margin at ff_hot.
