@@ -1,58 +1,17 @@
-frontend_ac  frontend operating point, transimpedance, input section and noise
-*------------------------------------------------------------------------------
-* frontend_ac.sp  frontend bias, transimpedance and noise
-*------------------------------------------------------------------------------
-.include ../cells/frontend.spice
-.include ../cells/postamp.spice
-.include ../cells/buffer.spice
-.include ../cells/bias.spice
-
-vdd   vdd 0 {vdd}
-Xdut  vdd 0 in inr outs outr vb3 vb5 vbp frontend
-
-* photodiode, cathode at vdd as in the channel
-Ipd   0 in dc 0 ac 1
-Cpd   vdd in 200f
-
-* cancellation sinks at the standing current
-Isink 0 gsink 120u
-XMsd  gsink gsink 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMs   in    gsink 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMsr  inr   gsink 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* vb3 reference, two M3 units at 25 uA
-Ib3   0 vb3 50u
-XMb3a vb3 vb3 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMb3b vb3 vb3 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* vb5 at vss, M5 fully on
-Vb5   vb5 0 0
-
-* post-amplifier load, with its buffer and receiver inputs, on a supply of its own
-vddl  vddl 0 {vdd}
-Ipa   vddl ibpa 100u
-Ibf   vddl ibbf 100u
-Xpa   vddl 0 outs outr pap pan ibpa postamp
-Xbuf  vddl 0 pap pan outp outn ibbf buffer
-
-* bias block on the second supply, so that i(vdd) stays the frontend's own;
-* only its booster gate line vbp is used, the other outputs go to stand-in diodes
-Xbias vddl 0 vb3x vb5x iba ibb ibl vbp bias
-XMda  iba iba 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-XMdb  ibb ibb 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-XMdl  ibl ibl 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Clp   outp 0 150f
-Cln   outn 0 150f
-
-.nodeset v(in)=0.6 v(inr)=0.6 v(outs)=0.95 v(outr)=0.95 v(xdut.g1)=1.45 v(xdut.g1r)=1.45
-.nodeset v(xbias.n1)=0.64 v(xbias.n2)=0.67 v(xbias.x)=1.11 v(xbias.g)=0.81 v(xbias.y)=0.65
+frontend_ac  frontend nodes, transimpedance, bandwidth and noise
+* ------------------------------------------------------------------------------
+* frontend_ac.sp  frontend transimpedance, bandwidth and noise
+* ------------------------------------------------------------------------------
+* Every figure here comes from node voltages and sources of the testbench, so
+* the deck runs on the extracted frontend, whose devices are renumbered.
+* Device currents, margins and the input section's f0 and q are printed by
+* frontend_op on the schematic.
+.include frontend.inc
 
 .control
 optran 1 1 1 1u 1m 0
 
-*------------------------------------------------------------------------------
-* node table
-*------------------------------------------------------------------------------
+* ---------------------------------------------------------------- nodes
 op
 let v_in      = v(in)
 let v_inr     = v(inr)
@@ -61,112 +20,35 @@ let v_outr    = v(outr)
 let v_g1      = v(xdut.g1)
 let v_g1r     = v(xdut.g1r)
 let v_g4      = v(xdut.g4)
-let m1_margin = v(outs) - v(in) - @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let m1r_margin = v(outr) - v(inr) - @m.xdut.xm1r.msky130_fd_pr__nfet_01v8[vdsat]
-let m3_margin = v(in) - @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-let i_m4_ua   = @m.xdut.xm4.msky130_fd_pr__nfet_01v8[id]*1e6
-let i_m4r_ua  = @m.xdut.xm4r.msky130_fd_pr__nfet_01v8[id]*1e6
-let i_m2_ua   = @m.xdut.xm2.msky130_fd_pr__nfet_01v8[id]*1e6
-let i_vdd_ma  = -i(vdd)*1e3
-let gm1       = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm]
-let gmb1      = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gmbs]
-let gds1      = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gds]
-let gm2       = @m.xdut.xm2.msky130_fd_pr__nfet_01v8[gm]
-let gm4       = @m.xdut.xm4.msky130_fd_pr__nfet_01v8[gm]
-let gm4_ms    = gm4*1e3
-let gmid4     = gm4/@m.xdut.xm4.msky130_fd_pr__nfet_01v8[id]
-let r5_ohm    = 1/@m.xdut.xm5.msky130_fd_pr__pfet_01v8[gds]
-let gm4_r5    = gm4*r5_ohm
-let r1_ohm    = @r.xdut.xr1.rhead[resistance] + @r.xdut.xr1.rbody[resistance]
-let a_boost   = gm2*r1_ohm
-let i_mb_ua   = abs(@m.xdut.xmb.msky130_fd_pr__pfet_01v8[id])*1e6
+let v_c1      = v(xdut.c1)
 let mb_drop   = v(vdd) - v(xdut.g1)
-let mb_margin = mb_drop - abs(@m.xdut.xmb.msky130_fd_pr__pfet_01v8[vdsat])
-let v_vbp     = v(vdd) - v(vbp)
-let i_bp_ua   = abs(@m.xbias.xmp9.msky130_fd_pr__pfet_01v8[id])*1e6
-let vdsat_mb  = @m.xdut.xmb.msky130_fd_pr__pfet_01v8[vdsat]
-let c_g1_ff   = (@m.xdut.xm1.msky130_fd_pr__nfet_01v8[cgg] + @m.xdut.xm2.msky130_fd_pr__nfet_01v8[cdd] + @m.xdut.xmb.msky130_fd_pr__pfet_01v8[cdd])*1e15 + 5
+let i_vdd_ma  = -i(vdd)*1e3
+print v_in v_inr v_outs v_outr v_g1 v_g1r v_g4 v_c1 mb_drop i_vdd_ma
 
-* device capacitance on in, photodiode and sink left out, Miller on M2 not counted
-let c_m2_ff   = @m.xdut.xm2.msky130_fd_pr__nfet_01v8[cgg]*1e15
-let c_m1_ff   = (@m.xdut.xm1.msky130_fd_pr__nfet_01v8[css] + @m.xdut.xm1.msky130_fd_pr__nfet_01v8[capbs])*1e15
-let c_m3_ff   = (@m.xdut.xm3.msky130_fd_pr__nfet_01v8[cdd] + @m.xdut.xm3.msky130_fd_pr__nfet_01v8[capbd])*1e15
-let c_in_ff   = c_m2_ff + c_m1_ff + c_m3_ff + 10
-print v_in v_inr v_outs v_outr v_g1 v_g1r v_g4 m1_margin m1r_margin m3_margin
-print i_m4_ua i_m4r_ua i_m2_ua i_mb_ua i_vdd_ma gm4_ms gmid4 r5_ohm gm4_r5
-print a_boost r1_ohm mb_drop mb_margin v_vbp i_bp_ua vdsat_mb c_g1_ff
-print c_in_ff c_m2_ff c_m1_ff c_m3_ff
-
-*------------------------------------------------------------------------------
-* transimpedance and input section
-*------------------------------------------------------------------------------
+* ---------------------------------------------------------------- transimpedance
 ac dec 40 1e5 2e10
 let zt = db(v(outs))
 meas ac zt_dbohm find zt at=1e6
 let zt_3db = zt_dbohm - 3
-meas ac bw when zt=zt_3db cross=last
+* the first fall through -3 dB, as in the channel bench
+meas ac bw when zt=zt_3db fall=1
 meas ac zt_max max zt from=1e6 to=2e10
 let bw_mhz = bw/1e6
 let peaking_db = zt_max - zt_dbohm
 let zd = db(v(outs) - v(outr))
 meas ac zt_diff_dbohm find zd at=1e6
-
-* input section, from the transfer of Ipd into M1's channel current. That current
-* is rebuilt from the operating point's gm, gmbs and gds because no probe may sit
-* inside the cell. f0 is where its phase reaches -90 deg, q is |H(f0)|/|H(0)|.
-let hc   = op1.gm1*(v(in) - v(xdut.g1)) + op1.gmb1*v(in) + op1.gds1*(v(in) - v(outs))
-let hmag = mag(hc)
-let hph  = 180/pi*cph(hc)
-meas ac h0 find hmag at=1e6
-meas ac f0 when hph=-90
-meas ac hf0 find hmag at=f0
-meas ac hpk max hmag from=1e6 to=2e10
-let f0_ghz = f0/1e9
-let q = hf0/h0
-let in_peaking_db = db(hpk/h0)
-
-* load seen by M1, the output pole with the active inductor
-let zl = db(v(outs)/hc)
-meas ac zl0 find zl at=1e6
-let zl_3db = zl0 - 3
-meas ac fout when zl=zl_3db cross=last
-let fout_ghz = fout/1e9
 let zin = mag(v(in))
 meas ac r_in_ohm find zin at=1e6
-print zt_dbohm bw_mhz peaking_db zt_diff_dbohm f0_ghz q in_peaking_db fout_ghz r_in_ohm
+* booster loop gain, g1 over in, above the R1 C1 corner
+let hb = mag(v(xdut.g1)/v(in))
+meas ac a_loop find hb at=3e8
+print zt_dbohm bw_mhz peaking_db zt_diff_dbohm r_in_ohm a_loop
 
-*------------------------------------------------------------------------------
-* input-referred noise, differential output
-*------------------------------------------------------------------------------
+* ---------------------------------------------------------------- noise
 noise v(outs,outr) Ipd dec 20 1e6 1e9 1
 setplot noise1
 let gain2 = (onoise_spectrum/inoise_spectrum)^2
 let nlast = length(gain2) - 1
-
-let p = "onoise.m.xdut.xm3.msky130_fd_pr__nfet_01v8"^2
-let s = integ(p/gain2)
-let n_m3_ua = sqrt(s[nlast])*1e6
-let pr = "onoise.m.xdut.xm3r.msky130_fd_pr__nfet_01v8"^2
-let s = integ(pr/gain2)
-let n_m3r_ua = sqrt(s[nlast])*1e6
-
-let s = integ("onoise.m.xdut.xm4.msky130_fd_pr__nfet_01v8"^2/gain2)
-let n_m4_ua = sqrt(s[nlast])*1e6
-let s = integ("onoise.m.xdut.xm4r.msky130_fd_pr__nfet_01v8"^2/gain2)
-let n_m4r_ua = sqrt(s[nlast])*1e6
-let s = integ("onoise.m.xdut.xm5.msky130_fd_pr__pfet_01v8"^2/gain2)
-let n_m5_ua = sqrt(s[nlast])*1e6
-let s = integ("onoise.m.xdut.xm5r.msky130_fd_pr__pfet_01v8"^2/gain2)
-let n_m5r_ua = sqrt(s[nlast])*1e6
-let s = integ(("onoise.m.xdut.xm1.msky130_fd_pr__nfet_01v8"^2 + "onoise.m.xdut.xm1r.msky130_fd_pr__nfet_01v8"^2)/gain2)
-let n_m1_ua = sqrt(s[nlast])*1e6
-let s = integ(("onoise.m.xdut.xm2.msky130_fd_pr__nfet_01v8"^2 + "onoise.m.xdut.xm2r.msky130_fd_pr__nfet_01v8"^2)/gain2)
-let n_m2_ua = sqrt(s[nlast])*1e6
-let s = integ(("onoise.m.xdut.xmb.msky130_fd_pr__pfet_01v8"^2 + "onoise.m.xdut.xmbr.msky130_fd_pr__pfet_01v8"^2)/gain2)
-let n_mb_ua = sqrt(s[nlast])*1e6
-let pres = "onoise_r.xdut.xr1.rbody"^2 + "onoise_r.xdut.xr1.rhead"^2 + "onoise_r.xdut.xr1r.rbody"^2 + "onoise_r.xdut.xr1r.rhead"^2
-let s = integ(pres/gain2)
-let n_r1_ua = sqrt(s[nlast])*1e6
 
 * bench sinks and vb3 reference, left out of in_rms_ua
 let pfix = "onoise.m.xms.msky130_fd_pr__nfet_01v8"^2 + "onoise.m.xmsr.msky130_fd_pr__nfet_01v8"^2 + "onoise.m.xmsd.msky130_fd_pr__nfet_01v8"^2 + "onoise.m.xmb3a.msky130_fd_pr__nfet_01v8"^2 + "onoise.m.xmb3b.msky130_fd_pr__nfet_01v8"^2
@@ -175,15 +57,7 @@ let n_bench_ua = sqrt(s[nlast])*1e6
 let s = integ(inoise_spectrum^2)
 let in_total_ua = sqrt(s[nlast])*1e6
 let in_rms_ua = sqrt(in_total_ua^2 - n_bench_ua^2)
-
-* white densities per side at 100 MHz, M3 + M4 + M5
-let i100 = 40
-let d_side_pa = sqrt((p[i100] + "onoise.m.xdut.xm4.msky130_fd_pr__nfet_01v8"[i100]^2 + "onoise.m.xdut.xm5.msky130_fd_pr__pfet_01v8"[i100]^2)/gain2[i100])*1e12
-let d_m3_pa = sqrt(p[i100]/gain2[i100])*1e12
-let d_m4_pa = sqrt("onoise.m.xdut.xm4.msky130_fd_pr__nfet_01v8"[i100]^2/gain2[i100])*1e12
-let d_m5_pa = sqrt("onoise.m.xdut.xm5.msky130_fd_pr__pfet_01v8"[i100]^2/gain2[i100])*1e12
-print in_rms_ua in_total_ua n_bench_ua n_m3_ua n_m4_ua n_m5_ua n_m3r_ua n_m4r_ua n_m5r_ua n_m1_ua n_m2_ua n_mb_ua n_r1_ua
-print d_side_pa d_m3_pa d_m4_pa d_m5_pa
+print in_rms_ua in_total_ua n_bench_ua
 .endc
 
 .end

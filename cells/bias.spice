@@ -60,8 +60,11 @@ xc3     vb3    vss                sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xr5     vb5    vss    vss         sky130_fd_pr__res_high_po w=0.69 l=20
 
 * ---------------------------------------------------------------- booster gate line
-* constant-gm copy of the beta current for the frontend booster sources
-xmn9    vbp    n1     vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=10.6 ps=10.6
+* Two thirds constant-gm copy of the beta current and one third Vgs/R copy.
+* The constant-gm current alone spreads 2.01:1 over the corners, and the
+* booster mirror loses another 6% at ss_cold.
+xmn9    vbp    n1     vss    vss  sky130_fd_pr__nfet_01v8 w=6.5 l=2 ad=1.885 as=1.885 pd=7.58 ps=7.58
+xmn10   vbp    nv     vss    vss  sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * three fingers of the booster source XMB, 1:24
 xmp9    vbp    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8 w=15 l=1 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
 * decoupled to vdd, so supply ripple leaves the booster current alone

@@ -16,8 +16,10 @@ XM2    g1   in   vss  vss  sky130_fd_pr__nfet_01v8 L=0.5  W=220 nf=44 ad=31.9  a
 XMB    g1   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1    W=360 nf=72 ad=52.2  as=53.65 pd=380.9 ps=391.5
 * booster load, gm2 R1 of 1.1 to 1.3 with the constant-gm current
 XR1    g1   c1   vss       sky130_fd_pr__res_high_po w=1.41 l=0.7
-* DC block for R1, bottom plate on vdd, corner near 120 MHz
-XC1    c1   vdd            sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+* DC block for R1, bottom plate on vdd, corner near 120 MHz; two plates
+* because the MIM generator stops at 30 um a side
+XC1a   c1   vdd            sky130_fd_pr__cap_mim_m3_1 w=30 l=21.6
+XC1b   c1   vdd            sky130_fd_pr__cap_mim_m3_1 w=30 l=21.6
 * 16 fingers of the W=2 L=1 bias unit, 400 uA at low gm/ID for low noise
 XM3    in   vb3  vss  vss  sky130_fd_pr__nfet_01v8 L=1    W=32  nf=16 ad=4.64  as=5.22  pd=36.64 ps=41.22
 * Active-inductor device in an isolated p-well (deep n-well) with its body on
@@ -35,22 +37,12 @@ XM1r   outr g1r  inr  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=90  nf=18 ad=13.05 a
 XM2r   g1r  inr  vss  vss  sky130_fd_pr__nfet_01v8 L=0.5  W=220 nf=44 ad=31.9  as=33.35 pd=232.8 ps=243.3
 XMBr   g1r  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1    W=360 nf=72 ad=52.2  as=53.65 pd=380.9 ps=391.5
 XR1r   g1r  c1r  vss       sky130_fd_pr__res_high_po w=1.41 l=0.7
-XC1r   c1r  vdd            sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+XC1ar  c1r  vdd            sky130_fd_pr__cap_mim_m3_1 w=30 l=21.6
+XC1br  c1r  vdd            sky130_fd_pr__cap_mim_m3_1 w=30 l=21.6
 XM3r   inr  vb3  vss  vss  sky130_fd_pr__nfet_01v8 L=1    W=32  nf=16 ad=4.64  as=5.22  pd=36.64 ps=41.22
 XM4r   vdd  g4r  outr outr sky130_fd_pr__nfet_01v8 L=1    W=80  nf=16 ad=11.6  as=13.05 pd=84.64 ps=95.22
 XM5r   g4r  vb5  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=20  nf=5  ad=3.48  as=3.48  pd=25.74 ps=25.74
 * dummy photodiode, 200 fF, bottom plate on vdd like the photodiode's cathode
 XCpd   inr  vdd            sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-
-* ---------------------------------------------------------------- wire loads (estimated)
-* p-well to deep n-well junction under M4, about 210 um2 and 70 um
-Cpw    outs vss  80f
-Cpwr   outr vss  80f
-Cwin   in   vss  10f
-Cwinr  inr  vss  10f
-Cwout  outs vss  10f
-Cwoutr outr vss  10f
-Cwg1   g1   vss  5f
-Cwg1r  g1r  vss  5f
 
 .ends frontend

@@ -11,20 +11,21 @@
 # with a shorted dummy at both ends.
 #   name  kind  w     l     nf  terminals (mos: d g s b, res: a b body, mim: top bottom)
 set rows {
-  m5   pfet  4.0   0.15  4   {g4  vb5 vdd  vdd}
-  mb   pfet  2.0   1.0   4   {g1  vbp vdd  vdd}
+  m5   pfet  4.0   0.15  5   {g4  vb5 vdd  vdd}
+  mb   pfet  5.0   1.0   72  {g1  vbp vdd  vdd}
   m4   nfetw 5.0   1.0   16  {vdd g4  outs outs}
-  m1   nfet  3.0   0.15  4   {outs g1 in   vss}
+  m1   nfet  5.0   0.15  18  {outs g1 in   vss}
   m2   nfet  5.0   0.5   44  {g1  in  vss  vss}
   m3   nfet  2.0   1.0   16  {in  vb3 vss  vss}
-  r1   res   1.41  0.6   1   {r1b g1  vss}
-  c1   mim   30    30    1   {r1b vdd}
+  r1   res   1.41  0.7   1   {g1  c1  vss}
+  c1a  mim   30    21.6  1   {c1  vdd}
+  c1b  mim   30    21.6  1   {c1  vdd}
 }
 # replica only
 set singles {
   cpd  mim   10    10    1   {inr vdd}
 }
-set replica {in inr outs outr g1 g1r g4 g4r r1b r1br}
+set replica {in inr outs outr g1 g1r g4 g4r c1 c1r}
 set shared  {vdd vss vb3 vb5 vbp}
 set ports   {vdd vss in inr outs outr vb3 vb5 vbp}
 

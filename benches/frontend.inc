@@ -1,0 +1,47 @@
+* ------------------------------------------------------------------------------
+* frontend.inc  frontend under test with its bias, sinks and post-amplifier load
+* ------------------------------------------------------------------------------
+.include ../cells/frontend.spice
+.include ../cells/postamp.spice
+.include ../cells/buffer.spice
+.include ../cells/bias.spice
+
+vdd   vdd 0 {vdd}
+Xdut  vdd 0 in inr outs outr vb3 vb5 vbp frontend
+
+* photodiode, cathode at vdd as in the channel
+Ipd   0 in dc 0 ac 1
+Cpd   vdd in 200f
+
+* cancellation sinks at the standing current
+Isink 0 gsink 120u
+XMsd  gsink gsink 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMs   in    gsink 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsr  inr   gsink 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* vb3 reference, two M3 units at 25 uA
+Ib3   0 vb3 50u
+XMb3a vb3 vb3 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMb3b vb3 vb3 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* vb5 at vss, M5 fully on
+Vb5   vb5 0 0
+
+* post-amplifier load, with its buffer and receiver inputs, on a supply of its own
+vddl  vddl 0 {vdd}
+Ipa   vddl ibpa 100u
+Ibf   vddl ibbf 100u
+Xpa   vddl 0 outs outr pap pan ibpa postamp
+Xbuf  vddl 0 pap pan outp outn ibbf buffer
+
+* bias block on the second supply, so that i(vdd) stays the frontend's own;
+* only its booster gate line vbp is used, the other outputs go to stand-in diodes
+Xbias vddl 0 vb3x vb5x iba ibb ibl vbp bias
+XMda  iba iba 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+XMdb  ibb ibb 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+XMdl  ibl ibl 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Clp   outp 0 150f
+Cln   outn 0 150f
+
+.nodeset v(in)=0.6 v(inr)=0.6 v(outs)=0.95 v(outr)=0.95 v(xdut.g1)=1.45 v(xdut.g1r)=1.45
+.nodeset v(xbias.n1)=0.64 v(xbias.n2)=0.67 v(xbias.x)=1.11 v(xbias.g)=0.81 v(xbias.y)=0.65

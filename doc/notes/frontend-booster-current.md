@@ -24,3 +24,7 @@ The headroom at ss_cold is 1.71 V = Vgs2 (0.67 V at 95 uA) + Vgs1 + V_XMB. A 30 
 Attempt 3 tied M1's body to `in` in an isolated p-well and gave XMB 0.11 V of margin, but M1's drain junction then couples `outs` back into `in`, and q of the input section rose to 0.93 to 0.99 at every corner. That attempt was dropped.
 
 The kept design has M1 at 90 um and XMB at L=1 um. Its spread is 2.14, so the 2:1 target is missed by 7%. Meeting it needs a reference flatter than constant-gm, for example a fifth of the vbp diode's current taken from the Vgs/R copy (xmn7). That keeps gm2 R1 within 1 to 1.5, since it moves by only 1.13 to 1.33 now, but it is no longer a ratio of resistors and was not done in this cut.
+
+## 4. Reference with a flat share
+
+A fifth attempt takes one third of the vbp diode's current from the Vgs/R copy (xmn10 on nv, w=3 l=2) and two thirds from the beta multiplier (xmn9, w=6.5 l=2). The diode then carries 4.58 uA at ss_cold and 7.70 uA at ff_hot, and the booster current runs from 101 uA (ss_cold) to 182 uA (ff_hot), a spread of 1.80. gm2 R1 stays between 1.16 and 1.29, and XMB keeps 31 mV above its Vdsat at ss_cold. Measured with `signoff sim signoff/camtia.toml frontend_ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`.
