@@ -1,50 +1,81 @@
 camtia startup: bias current after a fast and a slow supply ramp
+* ------------------------------------------------------------------------------
+* startup.sp  bias start-up against the live operating point
+* ------------------------------------------------------------------------------
 .include ../cells/camtia.spice
 
+* The op command takes the dc value and the transient starts from the ramp's
+* zero. The transient must not use uic, which would load the node sets below
+* as initial voltages and kick a dead bias alive.
 .param tramp=1u
-vdd    vdd  0    pwl(0 0 {tramp} {vdd})
+vdd    vdd  0    dc {vdd} pwl(0 0 {tramp} {vdd})
 xdut   vdd  0    in   outp outn camtia
 cpd    vdd  in   200f
 cloadp outp 0    150f
 cloadn outn 0    150f
 
+* live state, tt values at zero photocurrent
+.nodeset v(in)=0.65 v(xdut.inr)=0.65 v(xdut.outs)=0.99 v(xdut.outr)=0.99
+.nodeset v(xdut.vb3)=0.91 v(xdut.xbias.n1)=0.64 v(xdut.xbias.n2)=0.67
+.nodeset v(xdut.xbias.x)=1.11 v(xdut.xbias.g)=0.81 v(xdut.xbias.y)=0.65
+.nodeset v(xdut.xloop.vctl)=1.25 v(xdut.xloop.vsink)=1.25
+
 .control
+optran 1 1 1 1u 1m 0
+
+* ---------------------------------------------------------------- live operating point
 * the frontend reference diode of the bias carries the flat current
+op
+let i_live_ua = @m.xdut.xbias.xmr3a.msky130_fd_pr__nfet_01v8[id]*1e6
+set live = $&i_live_ua
+
+* ---------------------------------------------------------------- 1 us ramp
 save @m.xdut.xbias.xmr3a.msky130_fd_pr__nfet_01v8[id]
-
-* 1 us ramp
-tran 10n 21u uic
-let iref = @m.xdut.xbias.xmr3a.msky130_fd_pr__nfet_01v8[id]
-meas tran ifast avg iref from=19u to=21u
-let target = 0.9*ifast
-meas tran tfast when iref=target cross=last
-let t_fast_us = (tfast - 1u)*1e6
-let i_final_ua = ifast*1e6
-* kept as variables, since the next run opens a new plot
+tran 10n 21u
+let iref = @m.xdut.xbias.xmr3a.msky130_fd_pr__nfet_01v8[id]*1e6
+let late = time ge 19u
+let i_end_fast_ua = mean(iref*late)/mean(late)
+let t_fast_us = vecmax(time*(iref lt 0.9*$live))*1e6 - 1
+set endfast = $&i_end_fast_ua
 set fast = $&t_fast_us
-set final = $&i_final_ua
 
-* 100 us ramp
+* ---------------------------------------------------------------- 100 us ramp
 alterparam tramp=100u
 reset
 save @m.xdut.xbias.xmr3a.msky130_fd_pr__nfet_01v8[id]
-tran 10n 120u uic
-let iref = @m.xdut.xbias.xmr3a.msky130_fd_pr__nfet_01v8[id]
-meas tran islow avg iref from=118u to=120u
-let target = 0.9*islow
-meas tran tslow when iref=target cross=last
-let t_slow_us = (tslow - 100u)*1e6
+tran 10n 120u
+let iref = @m.xdut.xbias.xmr3a.msky130_fd_pr__nfet_01v8[id]*1e6
+let late = time ge 118u
+let i_end_slow_ua = mean(iref*late)/mean(late)
+let t_slow_us = vecmax(time*(iref lt 0.9*$live))*1e6 - 100
 
-* a current already up at the end of the ramp counts as no delay
+* ---------------------------------------------------------------- checks and figures
+let i_live_ua = $live
+let i_end_fast_ua = $endfast
 let t_fast_us = $fast
-let i_final_ua = $final
-let t_start_us = t_fast_us
-if t_slow_us > t_start_us
-  let t_start_us = t_slow_us
+print i_live_ua i_end_fast_ua i_end_slow_ua t_fast_us t_slow_us
+
+* A current already up at the end of the ramp counts as no delay. The time
+* is void when the live point is not live, or when either ramp ends away
+* from it, since a bias stuck near zero reaches 90% of its own end at once.
+let live_ok = i_live_ua gt 1
+let fast_ok = abs(i_end_fast_ua - i_live_ua) le 0.05*i_live_ua
+let slow_ok = abs(i_end_slow_ua - i_live_ua) le 0.05*i_live_ua
+if live_ok eq 0
+  echo "error: the operating point with node sets is not live, $&i_live_ua uA"
+else
+  if fast_ok*slow_ok eq 0
+    echo "error: a ramp ends away from the live current, $&i_end_fast_ua and $&i_end_slow_ua against $&i_live_ua uA"
+  else
+    let t_start_us = t_fast_us
+    if t_slow_us > t_start_us
+      let t_start_us = t_slow_us
+    end
+    if t_start_us < 0
+      let t_start_us = 0
+    end
+    print t_start_us
+  end
 end
-if t_start_us < 0
-  let t_start_us = 0
-end
-print t_fast_us t_slow_us t_start_us i_final_ua
 .endc
 .end
