@@ -1,30 +1,43 @@
 # ------------------------------------------------------------------------------
 # Makefile  camtia build, main job and tests
 # ------------------------------------------------------------------------------
-VENV    := build/venv
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CHANNEL := ac noise thd eye power loop startup
-BLOCKS  := frontend_ac postamp_ac buffer_ac dcloop_ac bias_start
-CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+VENV      := build/venv
+PYTHONENV := $(VENV)/requirements.txt
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CHANNEL   := ac noise thd eye power loop startup
+BLOCKS    := frontend_ac postamp_ac buffer_ac dcloop_ac bias_start
+CORNERS   := tt,ss_cold,ss_hot,ff_cold,ff_hot
+CROSSINGS := ss_cold_lowrc,ff_hot_highrc,ff_hot_lowvdd,sf,fs
+JOBS      :=
+SIMFLAGS  := $(if $(JOBS),-j $(JOBS))
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build check test signoff blocks offset-zero
+.PHONY: all build check test signoff blocks offset-zero crossings
 
 # ---------------------------------------------------------------- main job
 all: build
-	signoff sim signoff/camtia.toml $(CHANNEL) --corner tt --out build/signoff/main
+	signoff sim $(SIMFLAGS) signoff/camtia.toml $(CHANNEL) --corner tt --out build/signoff/main
+
+# ---------------------------------------------------------------- python environment
+# The copy of requirements.txt marks a finished install, so an install that
+# stops halfway is redone.
+$(PYTHONENV): requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	cp requirements.txt $@
 
 # ---------------------------------------------------------------- generated files
-build: benches/prbs7.inc
+build: $(PYTHONENV) benches/prbs7.inc
 
-benches/prbs7.inc: scripts/stimulus.py scripts/measure.py
+benches/prbs7.inc: scripts/stimulus.py scripts/measure.py | $(PYTHONENV)
 	python3 scripts/stimulus.py
 
 # ---------------------------------------------------------------- tests
 check: test signoff
 
-test:
+test: $(PYTHONENV)
 	python3 -m pytest -q tests
 
 signoff: build
@@ -35,8 +48,15 @@ signoff: build
 
 # ---------------------------------------------------------------- block benches, outside CI
 blocks: build
-	signoff sim signoff/camtia.toml $(BLOCKS) --corner $(CORNERS) --out build/signoff/blocks
+	signoff sim $(SIMFLAGS) signoff/camtia.toml $(BLOCKS) --corner $(CORNERS) --out build/signoff/blocks
 
 # ---------------------------------------------------------------- offset at zero photocurrent, outside CI
 offset-zero: build
-	signoff sim signoff/camtia.toml offset --corner $(CORNERS) --at iavg=0 --out build/signoff/offset-zero
+	signoff sim $(SIMFLAGS) signoff/camtia.toml offset --corner $(CORNERS) --at iavg=0 --out build/signoff/offset-zero
+
+# ---------------------------------------------------------------- crossings, outside CI
+crossings: build
+	signoff sim $(SIMFLAGS) benches/crossings.toml $(BLOCKS) --corner $(CROSSINGS) --out build/signoff/crossings/blocks
+	signoff sim $(SIMFLAGS) benches/crossings.toml offset --corner $(CROSSINGS) --at iavg=0 --out build/signoff/crossings/offset-zero
+	python3 scripts/crossings.py build/signoff/crossings $(CROSSINGS) > build/signoff/crossings/figures.rst
+	cp build/signoff/crossings/figures.rst doc/crossings_figures.rst
