@@ -1,0 +1,7 @@
+# startup: a dead bias read as an instant start
+
+With the first start-up pull-up's gate on vdd, the beta multiplier stayed at zero current (0.07 nA at ss_cold), and the startup bench still reported 0 us, because it measured to 90% of the current at the end of its own run. The bench now takes its target from an operating point with node sets on the bias nodes, checks that this point is live (more than 1 uA in the reference diode), and prints an error line in place of t_start_us unless each ramp ends within 5% of that current.
+
+The transient no longer uses uic. Under uic ngspice loads every .nodeset as an initial voltage, which would start the bias nodes at their live values with the supply at zero and hide a dead start-up. The transient now starts from its own operating point at the ramp's zero.
+
+Shown by `signoff sim signoff/camtia.toml startup --corner ss_cold -j 1` on a copy with tests/faults/bias-startup-dead.patch applied.
