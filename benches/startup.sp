@@ -53,29 +53,33 @@ let t_slow_us = vecmax(time*(iref lt 0.9*$live))*1e6 - 100
 let i_live_ua = $live
 let i_end_fast_ua = $endfast
 let t_fast_us = $fast
+
+* A ramp that ends more than 5% away from the live current has not started
+* within its run, so it is given the whole 20 us after the ramp. A bias stuck
+* near zero would otherwise reach 90% of its own end at once. The row then
+* fails with a figure, because a run without one counts as an error.
+if abs(i_end_fast_ua - i_live_ua) gt 0.05*i_live_ua
+  echo "startup: the 1 us ramp ends at $&i_end_fast_ua uA against $&i_live_ua uA live"
+  let t_fast_us = 20
+end
+if abs(i_end_slow_ua - i_live_ua) gt 0.05*i_live_ua
+  echo "startup: the 100 us ramp ends at $&i_end_slow_ua uA against $&i_live_ua uA live"
+  let t_slow_us = 20
+end
 print i_live_ua i_end_fast_ua i_end_slow_ua t_fast_us t_slow_us
 
-* A current already up at the end of the ramp counts as no delay. The time
-* is void when the live point is not live, or when either ramp ends away
-* from it, since a bias stuck near zero reaches 90% of its own end at once.
-let live_ok = i_live_ua gt 1
-let fast_ok = abs(i_end_fast_ua - i_live_ua) le 0.05*i_live_ua
-let slow_ok = abs(i_end_slow_ua - i_live_ua) le 0.05*i_live_ua
-if live_ok eq 0
+* a current already up at the end of the ramp counts as no delay
+if i_live_ua lt 1
   echo "error: the operating point with node sets is not live, $&i_live_ua uA"
 else
-  if fast_ok*slow_ok eq 0
-    echo "error: a ramp ends away from the live current, $&i_end_fast_ua and $&i_end_slow_ua against $&i_live_ua uA"
-  else
-    let t_start_us = t_fast_us
-    if t_slow_us > t_start_us
-      let t_start_us = t_slow_us
-    end
-    if t_start_us < 0
-      let t_start_us = 0
-    end
-    print t_start_us
+  let t_start_us = t_fast_us
+  if t_slow_us gt t_start_us
+    let t_start_us = t_slow_us
   end
+  if t_start_us lt 0
+    let t_start_us = 0
+  end
+  print t_start_us
 end
 .endc
 .end
