@@ -56,6 +56,8 @@ offset-zero: build
 
 # ---------------------------------------------------------------- crossings, outside CI
 crossings: build
+	mkdir -p build/signoff/crossings
+	echo "$$(date -u +%F) $$(git describe --always --dirty)" > build/signoff/crossings/run.txt
 	signoff sim $(SIMFLAGS) benches/crossings.toml $(BLOCKS) --corner $(CROSSINGS) --out build/signoff/crossings/blocks
 	signoff sim $(SIMFLAGS) benches/crossings.toml offset --corner $(CROSSINGS) --at iavg=0 --out build/signoff/crossings/offset-zero
 	python3 scripts/crossings.py build/signoff/crossings $(CROSSINGS) > build/signoff/crossings/figures.rst

@@ -4,16 +4,15 @@
 # ------------------------------------------------------------------------------
 """Usage: crossings.py FOLDER CORNERS [COMMAND]
 
-FOLDER holds the blocks/ and offset-zero/ output of make crossings, and
-CORNERS the corner names with commas between them. A missing run or figure
-stops the script, so a table is never printed with a hole in it.
+FOLDER holds the blocks/ and offset-zero/ output of make crossings and its
+run.txt (the date and the tree of the run), and CORNERS the corner names
+with commas between them. A missing run or figure stops the script, so a
+table is never printed with a hole in it.
 """
 
 import math
 import re
-import subprocess
 import sys
-from datetime import datetime, timezone
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -40,7 +39,7 @@ BLOCKS = (
     ("postamp_ac", "Post-amplifier", (
         ("tail_margin", "first tail margin", "V", 3),
         ("tail2_margin", "second tail margin", "V", 3),
-        ("v_outcm", "output common mode", "V", 3),
+        ("v_ocm", "output common mode", "V", 3),
         ("gain_db", "gain", "dB", 2),
         ("bw_mhz", "bandwidth", "MHz", 0),
         ("peaking_db", "peaking", "dB", 2),
@@ -61,7 +60,7 @@ BLOCKS = (
     )),
     ("bias_start", "Bias", (
         ("t_start_us", "start-up time", "us", 2),
-        ("i_fe_ua", "frontend reference current", "uA", 1),
+        ("i_fe_ua", "frontend M3 current, one side", "uA", 1),
         ("i_leak_ua", "start-up leakage", "uA", 3),
         ("v_vb3", "vb3", "V", 3),
     )),
@@ -144,7 +143,8 @@ def table(header, rows):
 
 
 def number(value, decimals):
-    return f"{value:.{decimals}f}"
+    text = f"{value:.{decimals}f}"
+    return text.lstrip("-") if float(text) == 0 else text
 
 
 def block_tables(folder, corners):
@@ -178,9 +178,15 @@ def offset_table(folder, corners, index):
             + table(["figure", "unit"] + list(corners), rows))
 
 
-def tree():
-    done = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
-    return done.stdout.strip() if done.returncode == 0 else "unknown"
+def run_record(folder):
+    """(date, tree) of the run, from the run.txt that make crossings writes first."""
+    record = Path(folder) / "run.txt"
+    if not record.is_file():
+        raise CrossingError(f"{record}: no such file")
+    words = record.read_text(errors="replace").split()
+    if len(words) != 2 or not re.fullmatch(r"\d{4}-\d{2}-\d{2}", words[0]):
+        raise CrossingError(f"{record}: expected a date and a tree")
+    return words[0], words[1]
 
 
 def main(argv):
@@ -193,13 +199,13 @@ def main(argv):
         print("error: no corners", file=sys.stderr)
         return 1
     try:
+        date, tree = run_record(folder)
         sections = block_tables(folder / "blocks", corners)
         sections.append(offset_table(folder / "offset-zero", corners, len(sections) + 1))
     except CrossingError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    date = datetime.now(timezone.utc).strftime("%Y-%m-%d")
-    print(f"The figures were measured with ``{command}`` on {date}, tree {tree()}.\n")
+    print(f"The figures were measured with ``{command}`` on {date}, tree {tree}.\n")
     print("\n\n".join(sections))
     return 0
 

@@ -40,6 +40,7 @@ def test_table_places_each_corner_in_its_column(capsys):
     assert row(text, "worst sample") == ["2", "2"]
     assert row(text, "vctl, least") == ["0.400", "1.100"]
     assert row(text, "void runs") == ["0", "1"]
+    assert text.startswith("The figures were measured with ``make crossings`` on 2026-12-21, tree b0545aa.")
 
 
 def test_samples_go_to_the_longest_corner_name():
@@ -54,6 +55,11 @@ def test_samples_go_to_the_longest_corner_name():
 ])
 def test_worst_offset_in_either_order(samples):
     assert crossings.worst_offset(samples) == (2, 9.5)
+
+
+@pytest.mark.parametrize("value, decimals, text", [(-8.7e-07, 2, "0.00"), (-0.004, 2, "0.00"), (-1.25, 1, "-1.2"), (2.5, 0, "2")])
+def test_number_drops_the_sign_of_zero(value, decimals, text):
+    assert crossings.number(value, decimals) == text
 
 
 def test_worst_offset_of_nothing_fails():
@@ -84,4 +90,14 @@ def test_garbled_figure_fails(folder):
 def test_corner_without_samples_fails(folder):
     shutil.rmtree(folder / "offset-zero" / "spec" / "offset" / "ff_hot_lowvdd_sample_1")
     shutil.rmtree(folder / "offset-zero" / "spec" / "offset" / "ff_hot_lowvdd_sample_2")
+    assert crossings.main([str(folder), ",".join(CORNERS)]) == 1
+
+
+def test_missing_run_record_fails(folder):
+    (folder / "run.txt").unlink()
+    assert crossings.main([str(folder), ",".join(CORNERS)]) == 1
+
+
+def test_garbled_run_record_fails(folder):
+    (folder / "run.txt").write_text("b0545aa\n")
     assert crossings.main([str(folder), ",".join(CORNERS)]) == 1

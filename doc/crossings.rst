@@ -1,0 +1,44 @@
+=============================
+camtia crossing runs
+=============================
+
+1. Crossing corners
+===================
+
+The sign-off corners pair slow devices with high resistance and capacitance
+and fast devices with low. The supply (1.71 to 1.89 V), temperature (-40 to
+85 C) and resistor and capacitor ranges also allow the crossings below, at
+which every block is checked outside the sign-off run. They are defined in
+benches/crossings.toml, which includes signoff/camtia.toml and adds only
+corners.
+
+The table lists the crossing corners.
+
+=============  =======  =======  ===========  ===========
+corner         devices  vdd (V)  temp (C)     res and cap
+=============  =======  =======  ===========  ===========
+ss_cold_lowrc  ss       1.71     -40          low
+ff_hot_highrc  ff       1.89     85           high
+ff_hot_lowvdd  ff       1.71     85           low
+sf             sf       1.80     27           typical
+fs             fs       1.80     27           typical
+=============  =======  =======  ===========  ===========
+
+2. Benches
+==========
+
+Each block is run on its shortest bench (frontend_ac, postamp_ac, buffer_ac,
+dcloop_ac and bias_start), and the channel on the offset bench at zero average
+photocurrent with 30 mismatch samples at each corner. At zero photocurrent the
+signal sink settles near the standing sink's current, so the spread of vctl
+over the samples shows whether the standing current covers the mismatch.
+
+``make crossings`` runs both and rewrites section 3 (doc/crossings_figures.rst)
+from the run folders under build/signoff/crossings. ``make crossings JOBS=2``
+holds the run to two cores. The figures are on the schematic with estimated
+wire loads.
+
+3. Figures
+==========
+
+.. include:: crossings_figures.rst
