@@ -17,7 +17,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 # ---------------------------------------------------------------- main job
 all: build
-	signoff sim $(SIMFLAGS) signoff/camtia.toml $(CHANNEL) --corner tt --out build/signoff/main
+	signoff sim signoff/camtia.toml $(CHANNEL) --corner tt --out build/signoff/main $(SIMFLAGS)
 
 # ---------------------------------------------------------------- python environment
 # The copy of requirements.txt marks a finished install, so an install that
@@ -48,17 +48,17 @@ signoff: build
 
 # ---------------------------------------------------------------- block benches, outside CI
 blocks: build
-	signoff sim $(SIMFLAGS) signoff/camtia.toml $(BLOCKS) --corner $(CORNERS) --out build/signoff/blocks
+	signoff sim signoff/camtia.toml $(BLOCKS) --corner $(CORNERS) --out build/signoff/blocks $(SIMFLAGS)
 
 # ---------------------------------------------------------------- offset at zero photocurrent, outside CI
 offset-zero: build
-	signoff sim $(SIMFLAGS) signoff/camtia.toml offset --corner $(CORNERS) --at iavg=0 --out build/signoff/offset-zero
+	signoff sim signoff/camtia.toml offset --corner $(CORNERS) --at iavg=0 --out build/signoff/offset-zero $(SIMFLAGS)
 
 # ---------------------------------------------------------------- crossings, outside CI
 crossings: build
 	mkdir -p build/signoff/crossings
 	echo "$$(date -u +%F) $$(git describe --always --dirty)" > build/signoff/crossings/run.txt
-	signoff sim $(SIMFLAGS) benches/crossings.toml $(BLOCKS) --corner $(CROSSINGS) --out build/signoff/crossings/blocks
-	signoff sim $(SIMFLAGS) benches/crossings.toml offset --corner $(CROSSINGS) --at iavg=0 --out build/signoff/crossings/offset-zero
+	signoff sim benches/crossings.toml $(BLOCKS) --corner $(CROSSINGS) --out build/signoff/crossings/blocks $(SIMFLAGS)
+	signoff sim benches/crossings.toml offset --corner $(CROSSINGS) --at iavg=0 --out build/signoff/crossings/offset-zero $(SIMFLAGS)
 	python3 scripts/crossings.py build/signoff/crossings $(CROSSINGS) > build/signoff/crossings/figures.rst
 	cp build/signoff/crossings/figures.rst doc/crossings_figures.rst
