@@ -1,24 +1,38 @@
 # ------------------------------------------------------------------------------
 # Makefile  camtia build, main job and tests
 # ------------------------------------------------------------------------------
-VENV    := build/venv
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CHANNEL := ac noise thd eye power loop startup
-BLOCKS  := frontend_ac postamp_ac buffer_ac dcloop_ac bias_start
-CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+VENV      := build/venv
+PYTHONENV := $(VENV)/requirements.txt
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CHANNEL   := ac noise thd eye power loop startup
+BLOCKS    := frontend_ac postamp_ac buffer_ac dcloop_ac bias_start supply
+DEVICES   := frontend_op
+CORNERS   := tt,ss_cold,ss_hot,ff_cold,ff_hot
+CROSSINGS := ss_cold_lowrc,ff_hot_highrc,ff_hot_lowvdd,sf,fs
+JOBS      :=
+SIMFLAGS  := $(if $(JOBS),-j $(JOBS))
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build check test signoff blocks offset-zero layout wells
+.PHONY: all build check test signoff blocks offset-zero crossings layout
 
 # ---------------------------------------------------------------- main job
-all: build
-	signoff sim signoff/camtia.toml $(CHANNEL) --corner tt --out build/signoff/main
+all: build layout
+	signoff sim signoff/camtia.toml $(CHANNEL) --corner tt --out build/signoff/main $(SIMFLAGS)
+
+# ---------------------------------------------------------------- python environment
+# The copy of requirements.txt marks a finished install, so an install that
+# stops halfway is redone.
+$(PYTHONENV): requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	cp requirements.txt $@
 
 # ---------------------------------------------------------------- generated files
-build: benches/prbs7.inc
+build: $(PYTHONENV) benches/prbs7.inc
 
-benches/prbs7.inc: scripts/stimulus.py scripts/measure.py
+benches/prbs7.inc: scripts/stimulus.py scripts/measure.py | $(PYTHONENV)
 	python3 scripts/stimulus.py
 
 # ---------------------------------------------------------------- drawn core
@@ -39,7 +53,7 @@ doc/layout.png: build/layout/frontend.gds scripts/layout_png.py
 # ---------------------------------------------------------------- tests
 check: test signoff
 
-test:
+test: $(PYTHONENV)
 	python3 -m pytest -q tests
 
 signoff: build layout
@@ -50,9 +64,21 @@ signoff: build layout
 	python3 scripts/wells.py build/signoff/frontend/netlists/frontend.spice
 
 # ---------------------------------------------------------------- block benches, outside CI
-blocks: build
-	signoff sim signoff/camtia.toml $(BLOCKS) --corner $(CORNERS) --out build/signoff/blocks
+# The device tables probe schematic instances, which extraction renumbers.
+blocks: build layout
+	signoff sim signoff/camtia.toml $(BLOCKS) --corner $(CORNERS) --out build/signoff/blocks $(SIMFLAGS)
+	signoff sim signoff/camtia.toml $(DEVICES) --corner $(CORNERS) --schematic --out build/signoff/devices $(SIMFLAGS)
 
 # ---------------------------------------------------------------- offset at zero photocurrent, outside CI
-offset-zero: build
-	signoff sim signoff/camtia.toml offset --corner $(CORNERS) --at iavg=0 --out build/signoff/offset-zero
+offset-zero: build layout
+	signoff sim signoff/camtia.toml offset --corner $(CORNERS) --at iavg=0 --out build/signoff/offset-zero $(SIMFLAGS)
+
+# ---------------------------------------------------------------- crossings, outside CI
+crossings: build layout
+	mkdir -p build/signoff/crossings
+	echo "$$(date -u +%F) $$(git describe --always --dirty)" > build/signoff/crossings/run.txt
+	signoff sim benches/crossings.toml $(BLOCKS) --corner $(CROSSINGS) --out build/signoff/crossings/blocks $(SIMFLAGS)
+	signoff sim benches/crossings.toml $(DEVICES) --corner $(CROSSINGS) --schematic --out build/signoff/crossings/devices $(SIMFLAGS)
+	signoff sim benches/crossings.toml offset --corner $(CROSSINGS) --at iavg=0 --out build/signoff/crossings/offset-zero $(SIMFLAGS)
+	python3 scripts/crossings.py build/signoff/crossings $(CROSSINGS) > build/signoff/crossings/figures.rst
+	cp build/signoff/crossings/figures.rst doc/crossings_figures.rst
