@@ -14,10 +14,10 @@ SIMFLAGS  := $(if $(JOBS),-j $(JOBS))
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build check test signoff blocks offset-zero crossings layout
+.PHONY: all build check test signoff blocks offset-zero crossings layout extracted
 
 # ---------------------------------------------------------------- main job
-all: build layout
+all: build extracted
 	signoff sim signoff/camtia.toml $(CHANNEL) --corner tt --out build/signoff/main $(SIMFLAGS)
 
 # ---------------------------------------------------------------- python environment
@@ -47,6 +47,13 @@ build/layout/frontend.gds: layout/frontend.tcl
 	$(MAGIC) layout/frontend.tcl </dev/null >build/magic.log 2>&1 || (cat build/magic.log; exit 1)
 	@test -s $@ || (cat build/magic.log; echo "layout: $@ was not written"; exit 1)
 
+# the extracted netlist with each transistor's fingers joined, for camtia.toml
+extracted: build/extracted/frontend_merged.spice
+
+build/extracted/frontend_merged.spice: build/layout/frontend.gds scripts/fingers.py | $(PYTHONENV)
+	signoff extract signoff/frontend.toml frontend
+	python3 scripts/fingers.py build/extracted/frontend.spice $@
+
 doc/layout.png: build/layout/frontend.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
@@ -56,7 +63,7 @@ check: test signoff
 test: $(PYTHONENV)
 	python3 -m pytest -q tests
 
-signoff: build layout
+signoff: build extracted
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -65,16 +72,16 @@ signoff: build layout
 
 # ---------------------------------------------------------------- block benches, outside CI
 # The device tables probe schematic instances, which extraction renumbers.
-blocks: build layout
+blocks: build extracted
 	signoff sim signoff/camtia.toml $(BLOCKS) --corner $(CORNERS) --out build/signoff/blocks $(SIMFLAGS)
 	signoff sim signoff/camtia.toml $(DEVICES) --corner $(CORNERS) --schematic --out build/signoff/devices $(SIMFLAGS)
 
 # ---------------------------------------------------------------- offset at zero photocurrent, outside CI
-offset-zero: build layout
+offset-zero: build extracted
 	signoff sim signoff/camtia.toml offset --corner $(CORNERS) --at iavg=0 --out build/signoff/offset-zero $(SIMFLAGS)
 
 # ---------------------------------------------------------------- crossings, outside CI
-crossings: build layout
+crossings: build extracted
 	mkdir -p build/signoff/crossings
 	echo "$$(date -u +%F) $$(git describe --always --dirty)" > build/signoff/crossings/run.txt
 	signoff sim benches/crossings.toml $(BLOCKS) --corner $(CROSSINGS) --out build/signoff/crossings/blocks $(SIMFLAGS)
