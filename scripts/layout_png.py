@@ -27,9 +27,10 @@ def main(argv):
     view.set_config("grid-visible", "false")
     view.load_layout(str(gds), True)
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    box = view.active_cellview().layout().top_cell().dbbox()
     height = max(1, round(width * box.height() / box.width()))
+    view.resize(width, height)
+    view.zoom_fit()
     view.save_image(str(png), width, height)
     print(f"layout_png: {png} ({width} x {height}) from {gds}")
     return 0
