@@ -69,12 +69,11 @@ set stand = ( $stand inoise_total_r.xdut.xloop.xrst4.rbody inoise_total_r.xdut.x
 set stand = ( $stand inoise_total_r.xdut.xloop.xrst5.rbody inoise_total_r.xdut.xloop.xrst5.rhead )
 
 set postamp = ( inoise_total.m.xdut.xpa.xmd.msky130_fd_pr__nfet_01v8 )
-set postamp = ( $postamp inoise_total.m.xdut.xpa.xmt1a.msky130_fd_pr__nfet_01v8 inoise_total.m.xdut.xpa.xmt1b.msky130_fd_pr__nfet_01v8 )
+set postamp = ( $postamp inoise_total.m.xdut.xpa.xmt1.msky130_fd_pr__nfet_01v8 )
 set postamp = ( $postamp inoise_total.m.xdut.xpa.xm1a.msky130_fd_pr__nfet_01v8 inoise_total.m.xdut.xpa.xm1b.msky130_fd_pr__nfet_01v8 )
 set postamp = ( $postamp inoise_total.m.xdut.xpa.xmc1a.msky130_fd_pr__nfet_01v8 inoise_total.m.xdut.xpa.xmc1b.msky130_fd_pr__nfet_01v8 )
 set postamp = ( $postamp inoise_total.m.xdut.xpa.xmt2a.msky130_fd_pr__nfet_01v8 inoise_total.m.xdut.xpa.xmt2b.msky130_fd_pr__nfet_01v8 )
 set postamp = ( $postamp inoise_total.m.xdut.xpa.xm2a.msky130_fd_pr__nfet_01v8 inoise_total.m.xdut.xpa.xm2b.msky130_fd_pr__nfet_01v8 )
-set postamp = ( $postamp inoise_total_r.xdut.xpa.xrs1.rbody inoise_total_r.xdut.xpa.xrs1.rhead )
 set postamp = ( $postamp inoise_total_r.xdut.xpa.xrs2.rbody inoise_total_r.xdut.xpa.xrs2.rhead )
 set postamp = ( $postamp inoise_total_r.xdut.xpa.xrl1a.rbody inoise_total_r.xdut.xpa.xrl1a.rhead )
 set postamp = ( $postamp inoise_total_r.xdut.xpa.xrl1b.rbody inoise_total_r.xdut.xpa.xrl1b.rhead )

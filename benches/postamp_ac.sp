@@ -4,17 +4,19 @@ postamp_ac  post-amplifier gain, bandwidth, noise and bias
 * ------------------------------------------------------------------------------
 .include ../cells/postamp.spice
 .include ../cells/buffer.spice
+.include ../cells/bias.spice
 
 * ---------------------------------------------------------------- supplies and bias
 * Input common mode follows the frontend output, 0.88 V at 1.71 V up to
-* 1.10 V at 1.89 V. ib_scale is 1 for sign-off and steps ib by +-20%.
-.param vcm      = {0.88 + 1.22*(vdd - 1.71)}
-.param ib_scale = 1
+* 1.10 V at 1.89 V. The post-amplifier takes ibpa from the bias cell, so
+* the gain printed at each corner includes the bias current's own spread.
+.param vcm = {0.88 + 1.22*(vdd - 1.71)}
 vdd     vdd   0     {vdd}
 vddb    vddb  0     {vdd}
+vddr    vddr  0     {vdd}
 vcm     cm    0     {vcm}
-ipa     vdd   ibpa  {100u*ib_scale}
-ibf     vddb  ibbf  {100u*ib_scale}
+xbias   vddr  0     vb3   vb5   ibpa  ibbf  ibloop  bias
+rloop   ibloop 0    10k
 
 * ---------------------------------------------------------------- differential drive, 250 ohm
 * The source resistors are noiseless, so .noise gives the amplifier's own
@@ -31,14 +33,16 @@ xbuf    vddb  0     pap   pan   outp  outn  ibbf  buffer
 cl1     outp  0     150f
 cl2     outn  0     150f
 
+.nodeset v(xbias.n1)=0.64 v(xbias.n2)=0.67 v(xbias.x)=1.11 v(xbias.g)=0.81 v(xbias.y)=0.65
+
 .control
 optran 1 1 1 1u 1m 0
 op
 
 * node table
 let v_inp        = v(inp)
-let v_src1       = v(xdut.s1a)
-let tail_margin  = v(xdut.s1a) - @m.xdut.xmt1a.msky130_fd_pr__nfet_01v8[vdsat]
+let v_src1       = v(xdut.s1)
+let tail_margin  = v(xdut.s1) - @m.xdut.xmt1.msky130_fd_pr__nfet_01v8[vdsat]
 let v_drain1     = v(xdut.d1a)
 let v_o1cm       = (v(xdut.o1p) + v(xdut.o1n))/2
 let v_src2       = v(xdut.s2a)
@@ -47,7 +51,8 @@ let v_ocm        = (v(pap) + v(pan))/2
 let v_outcm      = (v(outp) + v(outn))/2
 let i_ma         = -i(vdd)*1000
 let i_buf_ma     = -i(vddb)*1000
-print v_inp v_src1 tail_margin v_drain1 v_o1cm v_src2 tail2_margin v_ocm v_outcm i_ma i_buf_ma
+let i_ib_ua      = @m.xdut.xmd.msky130_fd_pr__nfet_01v8[id]*1e6
+print v_inp v_src1 tail_margin v_drain1 v_o1cm v_src2 tail2_margin v_ocm v_outcm i_ma i_buf_ma i_ib_ua
 
 * gain from the source, from the pins, and of the first stage alone
 ac dec 40 1e6 2e10

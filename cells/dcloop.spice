@@ -5,23 +5,25 @@
 .subckt dcloop vdd vss sensep sensen in inr ib
 
 * ---------------------------------------------------------------- sink reference
-* 1/6 replica of a sink, 20 uA from ib
+* 1/6 replica of the standing sink, 20 uA from ib
 xmrep   ib     ib     srep   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=3.08 ps=3.08
-xrrep   srep   vss    vss         sky130_fd_pr__res_high_po w=5.73 l=25
+xrrep   srep   vss    vss         sky130_fd_pr__res_high_po w=0.69 l=25
 
 * gate filter of the standing sink, 0.5 Mohm and 10 pF, 30 kHz
 xrgs    ib     gst    vss         sky130_fd_pr__res_high_po w=0.35 l=525
 xcgs    gst    vss                sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * ---------------------------------------------------------------- sinks
-* standing sink on inr, 6 replicas, 120 uA
+* Standing sink on inr, 6 replicas, 120 uA. It needs no range, so it is
+* degenerated with 2 kohm (0.25 V), where its noise is close to that of the
+* resistors alone.
 xmst    inr    gst    sst    vss  sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=6 ad=2.1 as=2.85 pd=1.68 ps=7.28
-xrst0   sst    vss    vss         sky130_fd_pr__res_high_po w=5.73 l=25
-xrst1   sst    vss    vss         sky130_fd_pr__res_high_po w=5.73 l=25
-xrst2   sst    vss    vss         sky130_fd_pr__res_high_po w=5.73 l=25
-xrst3   sst    vss    vss         sky130_fd_pr__res_high_po w=5.73 l=25
-xrst4   sst    vss    vss         sky130_fd_pr__res_high_po w=5.73 l=25
-xrst5   sst    vss    vss         sky130_fd_pr__res_high_po w=5.73 l=25
+xrst0   sst    vss    vss         sky130_fd_pr__res_high_po w=0.69 l=25
+xrst1   sst    vss    vss         sky130_fd_pr__res_high_po w=0.69 l=25
+xrst2   sst    vss    vss         sky130_fd_pr__res_high_po w=0.69 l=25
+xrst3   sst    vss    vss         sky130_fd_pr__res_high_po w=0.69 l=25
+xrst4   sst    vss    vss         sky130_fd_pr__res_high_po w=0.69 l=25
+xrst5   sst    vss    vss         sky130_fd_pr__res_high_po w=0.69 l=25
 
 * signal sink on in, 800 uA at ss_cold with in at 0.55 V
 * 250 ohm, close to the most that keeps 800 uA of range
@@ -34,9 +36,9 @@ xrsk4   ssk    vss    vss         sky130_fd_pr__res_high_po w=5.73 l=25
 xrsk5   ssk    vss    vss         sky130_fd_pr__res_high_po w=5.73 l=25
 
 * ---------------------------------------------------------------- integrator bias
-* 20 uA replica copy, then 20:1 and 10:1 steps down to 100 nA
+* 20 uA copy of the replica, then 20:1 and 10:1 steps down to 100 nA
 xmcp    pb     ib     scp    vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=3.08 ps=3.08
-xrcp    scp    vss    vss         sky130_fd_pr__res_high_po w=5.73 l=25
+xrcp    scp    vss    vss         sky130_fd_pr__res_high_po w=0.69 l=25
 xmpb    pb     pb     vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=4 nf=20 ad=2.8 as=3.1 pd=5.6 ps=8.2
 xmpc    nb     pb     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xmnb    nb     nb     vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=4 nf=10 ad=1.4 as=1.7 pd=2.8 ps=5.4
