@@ -31,19 +31,19 @@ xrl1a   vdd   o1n   vss         sky130_fd_pr__res_high_po w=2.85 l=3.3
 xrl1b   vdd   o1p   vss         sky130_fd_pr__res_high_po w=2.85 l=3.3
 
 * ---------------------------------------------------------------- second stage
-* split tails, 1.0 mA each
-xmt2a   s2a   ib    vss   vss   sky130_fd_pr__nfet_01v8 w=800  l=0.5  nf=160 ad=112   as=113.5 pd=844.8  ps=855.4
-xmt2b   s2b   ib    vss   vss   sky130_fd_pr__nfet_01v8 w=800  l=0.5  nf=160 ad=112   as=113.5 pd=844.8  ps=855.4
+* split tails, 0.75 mA each
+xmt2a   s2a   ib    vss   vss   sky130_fd_pr__nfet_01v8 w=600  l=0.5  nf=120 ad=84    as=85.5  pd=633.6  ps=644.2
+xmt2b   s2b   ib    vss   vss   sky130_fd_pr__nfet_01v8 w=600  l=0.5  nf=120 ad=84    as=85.5  pd=633.6  ps=644.2
 * pair crossed so that outp follows inp
 xm2a    outp  o1n   s2a   vss   sky130_fd_pr__nfet_01v8 w=44   l=0.15 nf=8   ad=6.16  as=7.81  pd=46.24  ps=57.84
 xm2b    outn  o1p   s2b   vss   sky130_fd_pr__nfet_01v8 w=44   l=0.15 nf=8   ad=6.16  as=7.81  pd=46.24  ps=57.84
-* degeneration, 160 ohm, sets the channel gain
-xrs2    s2a   s2b   vss         sky130_fd_pr__res_high_po w=5.73 l=1.5
-* source peaking, 0.45 pF
-xcs2    s2a   s2b               sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-* loads, 370 ohm, 0.37 V drop for the follower headroom
-xrl2a   vdd   outp  vss         sky130_fd_pr__res_high_po w=2.85 l=1.99
-xrl2b   vdd   outn  vss         sky130_fd_pr__res_high_po w=2.85 l=1.99
+* degeneration, 215 ohm, sets the channel gain
+xrs2    s2a   s2b   vss         sky130_fd_pr__res_high_po w=5.73 l=2.5
+* source peaking, 0.34 pF
+xcs2    s2a   s2b               sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+* loads, 490 ohm, 0.37 V drop for the follower headroom
+xrl2a   vdd   outp  vss         sky130_fd_pr__res_high_po w=2.85 l=3.07
+xrl2b   vdd   outn  vss         sky130_fd_pr__res_high_po w=2.85 l=3.07
 
 * ---------------------------------------------------------------- wire loads (estimated)
 cw_o1n  o1n   vss   5f
