@@ -14,4 +14,4 @@ A cascode on the first stage leaves Cgd multiplied by about 2. With the 160 um p
 
     signoff sim signoff/camtia.toml postamp_ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out /tmp/noise/final2
 
-The channel bandwidth at ss_hot went from 1320 to 1252 MHz with it, against the 700 MHz limit and the 900 MHz stretch. The frontend's output section was budgeted with about half this load, so the frontend_ac bench, which loads outs with this cell, moves with it.
+The channel bandwidth at ss_hot went from 1320 to 1252 MHz with it, against the 700 MHz limit and the 900 MHz stretch. The frontend's output section was budgeted with about half this load, so the frontend_ac bench, which loads outs with this cell, now gives 1455 MHz at ss_hot instead of 1627 MHz (doc/notes/postamp-pair-headroom-bandwidth.md).

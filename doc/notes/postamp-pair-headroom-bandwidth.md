@@ -25,4 +25,4 @@ The case does not hold for this design. Its premises are those of the plan, not 
 
 ## 3. Result
 
-No level shift was added. The wider pair that the noise work needed raised the input capacitance to 343 to 372 fF over the corners, which is close to the 0.4 pF the case assumed, but the channel keeps 1252 MHz at ss_hot because the pair is short and cascoded. The frontend's own output section was budgeted with about 200 fF on outs, so its 4 GHz figure is the one that moves, and the frontend_ac bench shows it with this cell as its load.
+No level shift was added. The wider pair that the noise work needed raised the input capacitance to 343 to 372 fF over the corners, which is close to the 0.4 pF the case assumed, but the channel keeps 1252 MHz at ss_hot because the pair is short and cascoded. The frontend's own output section was budgeted with about 200 fF on outs, so its figure is the one that moves. The frontend_ac bench, which loads outs with this cell, gives a frontend bandwidth of 1455 MHz at ss_hot and 2015 MHz at tt, against 1627 and 2297 MHz with the first cut's pair.
