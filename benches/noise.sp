@@ -44,7 +44,7 @@ set frontend = ( $frontend inoise_total.m.xdut.xfe.xm3.msky130_fd_pr__nfet_01v8 
 set frontend = ( $frontend inoise_total.m.xdut.xfe.xm4.msky130_fd_pr__nfet_01v8 inoise_total.m.xdut.xfe.xm4r.msky130_fd_pr__nfet_01v8 )
 set frontend = ( $frontend inoise_total.m.xdut.xfe.xm5.msky130_fd_pr__pfet_01v8 inoise_total.m.xdut.xfe.xm5r.msky130_fd_pr__pfet_01v8 )
 
-* booster devices, R1 and the booster current sources of both sides
+* booster group of both sides
 set booster = ( inoise_total.m.xdut.xfe.xm2.msky130_fd_pr__nfet_01v8 inoise_total.m.xdut.xfe.xm2r.msky130_fd_pr__nfet_01v8 )
 set booster = ( $booster inoise_total_r.xdut.xfe.xr1.rbody inoise_total_r.xdut.xfe.xr1.rhead )
 set booster = ( $booster inoise_total_r.xdut.xfe.xr1r.rbody inoise_total_r.xdut.xfe.xr1r.rhead )

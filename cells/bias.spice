@@ -62,7 +62,7 @@ xr5     vb5    vss    vss         sky130_fd_pr__res_high_po w=0.69 l=20
 * ---------------------------------------------------------------- current outputs
 * 100 uA of beta-multiplier current alone. It goes as T/R of res_high_po,
 * so the post-amplifier's gm follows 1/R of its loads.
-xmab    ibpa   n2     vdd    vdd  sky130_fd_pr__pfet_01v8 w=320 l=2 nf=80 ad=44.8 as=45.4 pd=342.4 ps=349.6
+xmab    ibpa   n2     vdd    vdd  sky130_fd_pr__pfet_01v8 w=320 l=2 nf=80 ad=44.8 as=46 pd=342.4 ps=351
 * 100 uA, flat
 xmbb    ibbuf  n2     vdd    vdd  sky130_fd_pr__pfet_01v8 w=80 l=2 nf=20 ad=11.2 as=12.4 pd=5.6 ps=14.2
 xmbv    ibbuf  pv     vdd    vdd  sky130_fd_pr__pfet_01v8 w=200 l=2 nf=50 ad=28 as=29.2 pd=14 ps=22.6
