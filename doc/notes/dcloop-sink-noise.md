@@ -8,4 +8,4 @@ Shown by a scratch .noise run at tt (not kept in the project, the sink current r
 
 The standing sink has no range to keep, so its degeneration is now 2.05 kohm (six res_high_po of w=0.69 l=25, 0.25 V at 120 uA), with the replica and the integrator's bias copy on the same unit resistor so that both still carry 20 uA. Its share of the channel noise fell from 0.15 to 0.19 uA to 0.075 to 0.10 uA, and the transistor now gives less of it than its resistors. Vds - Vdsat of the standing sink is 0.14 V or more at every corner, least at ss_hot. The signal sink was swept from 15 to 80 um and 250 to 750 ohm, and every size that keeps 800 uA of range at ss_hot with in at 0.55 V stayed between 0.157 and 0.181 uA, so it is unchanged (doc/notes/noise-target.md).
 
-    signoff sim signoff/camtia.toml noise dcloop_ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out /tmp/noise/final2
+    signoff sim signoff/camtia.toml noise dcloop_ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out /tmp/noise/final3

@@ -4,7 +4,7 @@
 
 The channel's input-referred noise from 1 MHz to 1 GHz fell from 0.95 to 1.06 uA rms to 0.89 to 0.99 uA rms. The 1.2 uA limit holds with 17% margin at the worst corner, but the 0.9 uA target is met only at ff_cold. The figures come from the noise bench:
 
-    signoff sim signoff/camtia.toml noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out /tmp/noise/final2
+    signoff sim signoff/camtia.toml noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out /tmp/noise/final3
 
 The table gives the groups that the bench prints, in uA rms, before and after the work below.
 

@@ -22,4 +22,4 @@ ibpa is now beta-multiplier current alone (xmab in bias.spice, 100 uA at tt). Th
 
 The gain spread is 1.25 to 1 instead of 2.1 to 1, and the least margin is 4.4 dB at ss_cold. The post-amplifier's current at ff_hot is 1.37 times that at tt, which the power row sees (doc/notes/postamp-power.md).
 
-    signoff sim signoff/camtia.toml postamp_ac ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out /tmp/noise/final2
+    signoff sim signoff/camtia.toml postamp_ac ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out /tmp/noise/final3

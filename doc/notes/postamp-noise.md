@@ -22,6 +22,6 @@ The first stage carries 1.35 mA at tt instead of 0.9 mA, with the pair 1.5 times
 
 ss_cold gains least, because the beta-multiplier bias gives the stage 0.71 of its tt current there.
 
-    signoff sim signoff/camtia.toml postamp_ac noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out /tmp/noise/final2
+    signoff sim signoff/camtia.toml postamp_ac noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out /tmp/noise/final3
 
 The share falls more slowly than vn_nv, because above a few hundred MHz the frontend's output impedance falls and the pair's input capacitance adds to the noise. A factor of 2 in first-stage current took only 0.012 uA more off the total (doc/notes/noise-target.md). The bench's source resistors are noiseless, so vn_nv is the amplifier's own noise with the buffer included. Note that inoise_spectrum is already in V/rtHz.

@@ -19,7 +19,7 @@ The case was checked with the shortest runs that decide it, before and after the
 
     signoff sim signoff/camtia.toml postamp_ac --corner ss_cold -j 1 --out /tmp/noise/base_pa
     signoff sim signoff/camtia.toml ac noise --corner ss_cold,ss_hot -j 2 --out /tmp/noise/base_all
-    signoff sim signoff/camtia.toml postamp_ac ac noise --corner ss_cold,ss_hot -j 2 --out /tmp/noise/final2
+    signoff sim signoff/camtia.toml postamp_ac ac noise --corner ss_cold,ss_hot -j 2 --out /tmp/noise/final3
 
 The case does not hold for this design. Its premises are those of the plan, not of the cell. The pair is at minimum L in isolated p-wells with the body on the source, so there is no body effect. The tail reference runs below 1 uA per square, so the tail Vdsat is 0.054 V at ss_cold, not 0.1 V. The pair works near gm/ID of 23 at ss_cold, with 0.74 V of Vgs against a threshold of 0.78 V at 0.6 V of Vds, so 8 to 9 mS a side takes 160 to 240 um at L of 0.15 um rather than 350 um at 0.5 um.
 
