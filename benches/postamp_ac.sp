@@ -15,7 +15,7 @@ vdd     vdd   0     {vdd}
 vddb    vddb  0     {vdd}
 vddr    vddr  0     {vdd}
 vcm     cm    0     {vcm}
-xbias   vddr  0     vb3   vb5   ibpa  ibbf  ibloop  bias
+xbias   vddr  0     vb3   vb5   ibpa  ibbf  ibloop  vbp   bias
 rloop   ibloop 0    10k
 
 * ---------------------------------------------------------------- differential drive, 250 ohm
