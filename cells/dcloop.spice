@@ -48,11 +48,15 @@ xmpt    pt     pt     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.2
 * ---------------------------------------------------------------- integrator
 * 100 nA tail, 5 mV/us into 20 pF
 xmtl    tail   pt     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=1.58 ps=1.58
-* weak inversion, w*l = 8 um^2, bulk on the tail to keep the threshold low
-xmi1    o1a    sensen tail   tail sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=16.6 ps=16.6
-xmi2    o1     sensep tail   tail sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=16.6 ps=16.6
-xml1    o1a    o1a    vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=1.58 ps=1.58
-xml2    o1     o1a    vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=1.58 ps=1.58
+* Weak inversion, bulk on the tail to keep the threshold low. At w*l of
+* 8 um^2 the integrator's own offset (3.8 mV sigma on the extracted core)
+* left samples above the 10 mV residual that voids a run, so the pair is
+* 32 um^2. Its gate rides on the tail, and the channel bandwidth holds.
+xmi1    o1a    sensen tail   tail sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=32.6 ps=32.6
+xmi2    o1     sensep tail   tail sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=32.6 ps=32.6
+* mirror load at the old W/L, four times the area
+xml1    o1a    o1a    vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xml2    o1     o1a    vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * second stage, 1 uA, gm2 about 20 gm1
 xm6     vctl   o1     vss    vss  sky130_fd_pr__nfet_01v8 w=20 l=4 nf=20 ad=2.8 as=3.1 pd=5.6 ps=8.2
 xm7     vctl   pt     vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=4 nf=10 ad=1.4 as=1.7 pd=2.8 ps=5.4
