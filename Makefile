@@ -86,6 +86,7 @@ crossings: build extracted
 	echo "$$(date -u +%F) $$(git describe --always --dirty)" > build/signoff/crossings/run.txt
 	signoff sim benches/crossings.toml $(BLOCKS) --corner $(CROSSINGS) --out build/signoff/crossings/blocks $(SIMFLAGS)
 	signoff sim benches/crossings.toml $(DEVICES) --corner $(CROSSINGS) --schematic --out build/signoff/crossings/devices $(SIMFLAGS)
+	signoff sim benches/crossings.toml ac noise thd eye power --corner $(CROSSINGS) --out build/signoff/crossings/channel $(SIMFLAGS)
 	signoff sim benches/crossings.toml offset --corner $(CROSSINGS) --at iavg=0 --out build/signoff/crossings/offset-zero $(SIMFLAGS)
 	python3 scripts/crossings.py build/signoff/crossings $(CROSSINGS) > build/signoff/crossings/figures.rst
 	cp build/signoff/crossings/figures.rst doc/crossings_figures.rst

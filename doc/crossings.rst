@@ -27,16 +27,19 @@ fs             fs       1.80     27           typical
 2. Benches
 ==========
 
-Each block is run on its shortest bench (frontend_ac, postamp_ac, buffer_ac,
-dcloop_ac and bias_start), and the channel on the offset bench at zero average
-photocurrent with 30 mismatch samples at each corner. At zero photocurrent the
-signal sink settles near the standing sink's current, so the spread of vctl
-over the samples shows whether the standing current covers the mismatch.
+Each block is run on its shortest bench (frontend_ac, frontend_op,
+postamp_ac, buffer_ac, dcloop_ac and bias_start), the channel on the ac,
+noise, thd, eye and power benches of its rows, and on the offset bench at zero
+average photocurrent with 30 mismatch samples at each corner. At zero
+photocurrent the signal sink settles near the standing sink's current, so the
+spread of vctl over the samples shows whether the standing current covers the
+mismatch.
 
-``make crossings`` runs both and rewrites section 3 (doc/crossings_figures.rst)
+``make crossings`` runs them all and rewrites section 3 (doc/crossings_figures.rst)
 from the run folders under build/signoff/crossings. ``make crossings JOBS=2``
-holds the run to two cores. The figures are on the schematic with estimated
-wire loads.
+holds the run to two cores. The frontend is the extracted drawn core in every
+bench but frontend_op, whose device probes need the schematic. The other
+blocks are schematics.
 
 3. Figures
 ==========

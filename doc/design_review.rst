@@ -114,3 +114,148 @@ what will cover it.
      - The vctl filter corner is 708 to 1230 kHz (dcloop_ac), thirty times
        the cutoff or more. The noise row covers it, since its .noise includes
        the integrator and both sinks.
+
+
+2. Review of the first transistor cut
+=====================================
+
+The first transistor cut was measured at the five corners and at cases
+outside them, and the plan was revised. A second reading of the revised plan
+added R16 to R19. Each finding below names the fix in the current cut and the
+run that covers it. Channel figures come from ``signoff run
+signoff/camtia.toml`` on 2026-12-21 (tree f107d60), with the extracted
+frontend, and block figures from ``make blocks`` of the same tree. No limit
+was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The booster current was (vdd - Vin - Vgs1)/R1, 21 uA at ss_cold and
+       721 uA at ff_hot, for a booster gain of 0.27 to 3.5. At ss_cold the
+       RGC was a plain common gate.
+     - serious
+     - A PMOS source XMB on the bias block's vbp line sets the booster
+       current alone, and R1 returns to vdd through a MIM capacitor. The vbp
+       diode takes two thirds of its current from the beta multiplier and one
+       third from the Vgs/R reference.
+     - frontend_op (``make blocks``) prints the booster current (101 to
+       182 uA, a spread of 1.80), gm2 R1 (1.16 to 1.29), the drop across XMB
+       and its margin (31 mV at ss_cold), M1's margin (0.125 V or more) and
+       q (0.67 or less) at every corner. The crossings are in
+       doc/crossings.rst.
+   * - R11
+     - The dummy photodiode returned to vss while the photodiode returns to
+       vdd, so 10 mV of supply ripple at 100 MHz put 1.26 uA into in alone.
+     - serious
+     - XCpd has its bottom plate on vdd, and so does the frontend_ac
+       photodiode.
+     - The supply bench (``make blocks``, an AC run of 10 mV on vdd) gives
+       0.04 to 0.11 uA of input-referred ripple at 1 MHz and 0.04 to
+       0.19 uA at 100 MHz.
+   * - R12
+     - The noise was 0.95 to 1.06 uA rms, 11% under the 1.2 uA limit before
+       the core was drawn.
+     - serious
+     - Post-amplifier first stage undegenerated on one tail with 1.5 times
+       the current, and the standing sink degenerated with 2.05 kohm. The
+       schematic target of 0.9 uA is met at ss_cold and ff_cold only.
+     - The noise row gives 0.87 to 0.97 uA on the extracted core.
+       noise_parts (``make blocks``, schematic) gives each device of both
+       sides and the groups, 0.86 to 0.96 uA in all. The three attempts are
+       in doc/notes/noise-target.md.
+   * - R13
+     - The first-order active-inductor formulas miss the outs pole by up to
+       40% in this kit.
+     - minor
+     - Peaking and bandwidth come from simulation, and the model is to take
+       the inductor from a measured impedance.
+     - Not yet covered: the model bench is listed in signoff/pending.
+   * - R14
+     - The post-amplifier gain spread 2.1 times over the corners, leaving
+       1.19 dB of transimpedance margin at ff_hot.
+     - minor
+     - The post-amplifier runs on the beta multiplier's current alone, so
+       its gm follows 1/R of its loads.
+     - The transimpedance row gives 64.4 to 67.7 dBohm (4.4 dB of margin),
+       and postamp_ac a gain of 8.7 to 10.8.
+   * - R15
+     - The start-up figure measured to 90% of whatever current the run
+       ended with, so a bias that never starts read about 0 us.
+     - serious
+     - The startup bench measures to 90% of the live operating point's
+       current and gives a ramp that does not end within 5% of it the whole
+       20 us window as its time.
+     - The startup row (1.13 us worst) and the planted fault
+       bias_startup_dead, caught at every corner.
+   * - R16
+     - Freeing 0.15 V at M1 did not leave room for a defined booster
+       current, and a PMOS source could not saturate.
+     - serious
+     - M1 is 90 um wide at L of 0.15 um, so its Vgs leaves room for XMB.
+     - frontend_op: M1 margin 0.125 V and XMB margin 31 mV at ss_cold, both
+       saturated at every corner.
+   * - R17
+     - R1 in parallel with a PMOS source could not set both the gain and
+       the current.
+     - serious
+     - R1 is AC-coupled to vdd (corner near 125 MHz), so gm2 R1 is the
+       high-frequency gain.
+     - frontend_op: gm2 R1 of 1.16 to 1.29, q of 0.67 or less.
+   * - R18
+     - A 0.8 uA target was below the floor of the levers first named, and a
+       replica filter defeated supply rejection.
+     - serious
+     - Target 0.9 uA, worked on the post-amplifier, the sinks and the
+       booster; no replica filter.
+     - As R12. The remaining gap (up to 0.06 uA at ff_hot) is in M3, M4
+       and M5 of both sides, 0.72 to 0.81 uA.
+   * - R19
+     - The PMOS gate line, the frontend fixture, the frontend row and the
+       extracted well junction.
+     - minor
+     - vbp is decoupled to vdd by 1.8 pF of MIM, the frontend_ac
+       photodiode returns to vdd, and the frontend row holds 1000 MHz.
+     - frontend.toml (1298 MHz worst, at ff_hot, extracted). The extraction
+       gives 43.9 fF from outs to vdd for the p-well junction, where the
+       schematic carried an 80 fF estimate; every figure marked extracted
+       uses the extracted value.
+
+3. Second review of the plan
+============================
+
+Two more cases were raised by reading the plan and the specification. Each
+was run on the shortest bench that decides it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The start-up row passes a bias that never starts, since nothing
+       checks the final current (found again as R15).
+     - serious
+     - As R15.
+     - As R15. The old bench read 0 us on the planted fault at ss_cold.
+   * - 2
+     - The first post-amplifier pair was said to need about 350 um at L of
+       0.5 um for its noise share, 0.4 pF on outs and a channel near
+       650 MHz at ss_hot, with too little tail headroom.
+     - none
+     - The case does not hold. The pair is at L of 0.15 um in isolated
+       p-wells with no body effect, and its tail Vdsat is 0.054 V, not
+       0.1 V. No level shift was added.
+     - postamp_ac at ss_cold: tail margin 0.085 V, input capacitance
+       349 fF. The bandwidth row gives 1165 MHz worst, at ff_hot. The runs
+       are in doc/notes/postamp-pair-headroom-bandwidth.md.

@@ -20,8 +20,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 # ---------------------------------------------------------------- figures of each block
-# run folder, bench, title, then (figure, label, unit, decimals)
+# run folder, bench, title, then (figure, label, unit, decimals); with no
+# bench, each figure is named BENCH.FIGURE
 BLOCKS = (
+    ("channel", None, "Channel rows", (
+        ("ac.zt_dbohm", "transimpedance", "dBohm", 1),
+        ("ac.bw_mhz", "bandwidth", "MHz", 0),
+        ("ac.peaking_db", "peaking", "dB", 2),
+        ("noise.in_rms_ua", "input noise", "uA rms", 3),
+        ("thd.thd_pct", "THD", "%", 2),
+        ("eye.eye_mv", "eye opening", "mV", 1),
+        ("power.p_mw", "power", "mW", 2),
+    )),
     ("blocks", "frontend_ac", "Frontend, drawn core", (
         ("v_in", "in", "V", 3),
         ("v_g1", "M1 gate", "V", 3),
@@ -91,12 +101,24 @@ def figure(values, name, where):
 
 
 def block_figures(folder, bench, corner, names):
-    log = Path(folder) / "spec" / bench / corner / "run.log"
+    """{name: value} from the run.log of one run, and its post.log where there is one."""
+    if bench is None:
+        found = {}
+        for name in names:
+            owner, _, short = name.partition(".")
+            if not short:
+                raise CrossingError(f"{name}: expected BENCH.FIGURE")
+            found[name] = block_figures(folder, owner, corner, [short])[short]
+        return found
+    run = Path(folder) / "spec" / bench / corner
     try:
-        values = measure.log_values(log)
+        values = measure.log_values(run / "run.log")
+        if (run / "post.log").is_file():
+            for name, numbers in measure.log_values(run / "post.log").items():
+                values.setdefault(name, []).extend(numbers)
     except measure.MeasureError as error:
         raise CrossingError(str(error)) from None
-    return {name: figure(values, name, log) for name in names}
+    return {name: figure(values, name, run / "run.log") for name in names}
 
 
 def offset_samples(folder, corners):
@@ -159,7 +181,8 @@ def block_tables(folder, corners):
         rows = [[label, unit] + [number(column[name], decimals) for column in columns]
                 for name, label, unit, decimals in figures]
         out.append(f"3.{index}. {title}\n" + "-" * (len(title) + 5) + "\n\n"
-                   f"The table gives the {bench} bench at each crossing.\n\n"
+                   + (f"The table gives the {bench} bench at each crossing.\n\n" if bench else
+                      "The table gives the channel's rows at each crossing, with the extracted frontend.\n\n")
                    + table(["figure", "unit"] + list(corners), rows))
     return out
 

@@ -37,12 +37,24 @@ def test_table_places_each_corner_in_its_column(capsys):
     text = capsys.readouterr().out
     assert row(text, "start-up time") == ["1.25", "2.50"]
     assert row(text, "booster source margin") == ["0.050", "0.100"]
+    assert row(text, "THD") == ["1.50", "3.00"]
+    assert row(text, "bandwidth")[:2] == ["1000", "1500"]
     assert row(text, "booster loop gain at 300 MHz") == ["1.10", "2.20"]
     assert row(text, "worst offset") == ["9.5", "4.5"]
     assert row(text, "worst sample") == ["2", "2"]
     assert row(text, "vctl, least") == ["0.400", "1.100"]
     assert row(text, "void runs") == ["0", "1"]
     assert text.startswith("The figures were measured with ``make crossings`` on 2026-12-21, tree b0545aa.")
+
+
+def test_channel_figures_come_from_their_own_benches():
+    figures = crossings.block_figures(CASES / "channel", None, "ff_hot_lowvdd", ["thd.thd_pct", "power.p_mw"])
+    assert figures == {"thd.thd_pct": 3.0, "power.p_mw": 12.0}
+
+
+def test_channel_figure_without_bench_fails():
+    with pytest.raises(crossings.CrossingError, match="BENCH.FIGURE"):
+        crossings.block_figures(CASES / "channel", None, "ff_hot", ["thd_pct"])
 
 
 def test_samples_go_to_the_longest_corner_name():
