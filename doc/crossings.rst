@@ -45,3 +45,22 @@ blocks are schematics.
 ==========
 
 .. include:: crossings_figures.rst
+
+4. Findings
+===========
+
+Every row of the channel holds at every crossing. The lowest bandwidth is
+1004 MHz at ff_hot_highrc, where the res_high_po loads of the post-amplifier
+are high and the frontend's output pole is slowest, and the lowest
+transimpedance is 62.5 dBohm at ss_cold_lowrc. The offset bench kept every
+sample in range at zero photocurrent, with 5.7 mV worst.
+
+Two block figures are close to their edge at ss_cold_lowrc, where the
+constant-gm share of the booster current rises with the low resistors while
+the supply and the thresholds are at their worst. The booster source XMB keeps
+only 3 mV above its Vdsat, and the booster loop gain at 300 MHz falls to
+0.83 against 1.0 to 1.06 at the other crossings. M1 keeps 0.112 V of margin.
+The input section is then overdamped (q of 0.14) and the channel still meets
+every row there, so no row was added. The frontend M3 current spreads from
+319 uA (ff_hot_highrc) to 515 uA (ss_cold_lowrc) a side, and THD stays at
+1.63% or less across that spread.

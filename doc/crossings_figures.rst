@@ -1,6 +1,23 @@
-The figures were measured with ``make crossings`` on 2026-12-21, tree f107d60-dirty.
+The figures were measured with ``make crossings`` on 2026-12-21, tree 9a24e8e.
 
-3.1. Frontend, drawn core
+3.1. Channel rows
+-----------------
+
+The table gives the channel's rows at each crossing, with the extracted frontend.
+
+==============  ======  =============  =============  =============  =====  =====
+figure          unit    ss_cold_lowrc  ff_hot_highrc  ff_hot_lowvdd  sf     fs
+==============  ======  =============  =============  =============  =====  =====
+transimpedance  dBohm   62.5           67.0           64.8           66.6   65.2
+bandwidth       MHz     1601           1004           1115           1321   1409
+peaking         dB      0.65           0.11           0.04           0.16   0.17
+input noise     uA rms  0.937          0.934          0.974          0.885  0.938
+THD             %       1.56           1.63           1.13           1.59   1.22
+eye opening     mV      66.0           111.9          86.0           105.8  90.5
+power           mW      14.23          12.43          14.94          12.52  14.05
+==============  ======  =============  =============  =============  =====  =====
+
+3.2. Frontend, drawn core
 -------------------------
 
 The table gives the frontend_ac bench at each crossing.
@@ -17,7 +34,7 @@ bandwidth                       MHz    1637           1222           1229       
 peaking                         dB     0.64           0.06           0.11           0.33   0.12
 ==============================  =====  =============  =============  =============  =====  =====
 
-3.2. Frontend devices, schematic
+3.3. Frontend devices, schematic
 --------------------------------
 
 The table gives the frontend_op bench at each crossing.
@@ -35,7 +52,7 @@ input section f0         GHz   9.94           2.22           2.60           2.51
 input section Q                0.14           0.66           0.55           0.65   0.60
 =======================  ====  =============  =============  =============  =====  =====
 
-3.3. Post-amplifier
+3.4. Post-amplifier
 -------------------
 
 The table gives the postamp_ac bench at each crossing.
@@ -51,7 +68,7 @@ bandwidth           MHz   1895           1741           1686           1888   18
 peaking             dB    0.00           0.00           0.00           0.00   0.00
 ==================  ====  =============  =============  =============  =====  =====
 
-3.4. Buffer
+3.5. Buffer
 -----------
 
 The table gives the buffer_ac bench at each crossing.
@@ -65,7 +82,7 @@ gain                dB    -1.49          -1.18          -1.27          -1.32  -1
 bandwidth           MHz   9255           8831           8615           9449   8371
 ==================  ====  =============  =============  =============  =====  =====
 
-3.5. DC cancellation loop
+3.6. DC cancellation loop
 -------------------------
 
 The table gives the dcloop_ac bench at each crossing.
@@ -81,7 +98,7 @@ loop crossover, estimate   kHz   17.8           12.4           17.4           16
 phase margin, estimate     deg   82.8           82.9           82.2           83.2   82.4
 =========================  ====  =============  =============  =============  =====  =====
 
-3.6. Bias
+3.7. Bias
 ---------
 
 The table gives the bias_start bench at each crossing.
@@ -95,7 +112,7 @@ start-up leakage               uA    0.230          0.415          0.291        
 vb3                            V     0.971          0.850          0.907          0.862  0.961
 =============================  ====  =============  =============  =============  =====  =====
 
-3.7. Offset at zero photocurrent
+3.8. Offset at zero photocurrent
 --------------------------------
 
 The table gives the offset bench at zero average photocurrent, where vctl shows whether the standing sink keeps the signal sink in its range.
