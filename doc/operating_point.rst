@@ -6,14 +6,14 @@ camtia operating point
 =============
 
 The node voltages and margins below were printed by the block benches in one
-run of ``make blocks`` (``signoff sim signoff/camtia.toml frontend_ac
-postamp_ac buffer_ac dcloop_ac bias_start --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot``) on the schematic, with estimated wire
-loads. The frontend bench feeds vb3 from a bench diode and the sinks from a
-bench mirror, and loads outs and outr with the real post-amplifier, buffer and
-150 fF receiver inputs. The post-amplifier bench drives its inputs at the
-frontend output level of each corner (0.88 V at 1.71 V, 0.99 V at 1.8 V,
-1.10 V at 1.89 V).
+run of ``make blocks`` on 2026-12-21 (tree f107d60). Node voltages of the
+frontend come from frontend_op on the schematic, which gives the same nodes
+as frontend_ac on the extracted core to the last digit shown. The frontend
+bench feeds vb3 from a bench diode, the sinks from a bench mirror and vbp from
+the bias cell, and loads outs and outr with the real post-amplifier, buffer
+and 150 fF receiver inputs. The post-amplifier bench takes ibpa from the bias
+cell and drives its inputs at the frontend output level of each corner
+(0.88 V at 1.71 V, 0.99 V at 1.8 V, 1.10 V at 1.89 V).
 
 The table lists each node of the headroom budget with its target and the
 value at each corner.
@@ -21,7 +21,7 @@ value at each corner.
 .. list-table::
    :header-rows: 1
 
-   * - Node or margin
+   * - Node or figure
      - Target
      - tt
      - ss_cold
@@ -30,67 +30,150 @@ value at each corner.
      - ff_hot
    * - in, inr (V)
      - 0.55 to 0.65 at ss_cold
-     - 0.655
-     - 0.608
-     - 0.593
-     - 0.709
-     - 0.668
+     - 0.619
+     - 0.670
+     - 0.597
+     - 0.651
+     - 0.580
    * - outs, outr (V)
      - about 0.88 at ss_cold
-     - 0.992
+     - 0.993
      - 0.867
      - 0.899
-     - 1.082
-     - 1.115
+     - 1.083
+     - 1.116
    * - M1 Vds - Vdsat (V)
      - 0.1 or more
-     - 0.181
-     - 0.123
-     - 0.113
-     - 0.256
-     - 0.281
+     - 0.296
+     - 0.125
+     - 0.205
+     - 0.380
+     - 0.455
    * - M1 gate (V)
-     - vdd or less
-     - 1.682
-     - 1.700
-     - 1.650
-     - 1.707
-     - 1.625
+     - vdd - 0.15 or less
+     - 1.449
+     - 1.591
+     - 1.441
+     - 1.450
+     - 1.320
+   * - drop across XMB (V)
+     - XMB saturated
+     - 0.351
+     - 0.119
+     - 0.269
+     - 0.440
+     - 0.570
+   * - XMB Vds - Vdsat (V)
+     - more than 0
+     - 0.238
+     - 0.031
+     - 0.143
+     - 0.343
+     - 0.431
+   * - M3 Vds - Vdsat (V)
+     - more than 0
+     - 0.355
+     - 0.452
+     - 0.284
+     - 0.444
+     - 0.280
    * - M4 current (uA)
      - 450 or more
-     - 508
-     - 512
+     - 506
+     - 515
      - 507
-     - 505
-     - 504
+     - 502
+     - 498
    * - first-stage tail Vds - Vdsat (V)
-     - 0.05 or more
-     - 0.226
-     - 0.063
-     - 0.100
-     - 0.373
-     - 0.393
+     - tail Vdsat + 50 mV
+     - 0.227
+     - 0.085
+     - 0.102
+     - 0.374
+     - 0.363
    * - post-amplifier output common mode (V)
      - 1.20 or more
+     - 1.440
      - 1.431
-     - 1.315
-     - 1.290
-     - 1.571
-     - 1.554
+     - 1.302
+     - 1.581
+     - 1.448
    * - outp, outn common mode (V)
      - 0.30 to 1.0
-     - 0.531
-     - 0.382
-     - 0.424
-     - 0.652
-     - 0.681
+     - 0.562
+     - 0.488
+     - 0.421
+     - 0.725
+     - 0.631
 
-2. Bias currents
+2. Booster and gains
+====================
+
+The booster current is set by XMB alone, and R1 sets its gain above the
+corner of R1 and C1 (about 125 MHz). The table gives the figures of the input
+section and the gains that the budgets name.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node or figure
+     - Target
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - booster current (uA)
+     - within 2:1
+     - 139
+     - 101
+     - 132
+     - 146
+     - 182
+   * - gm2 R1
+     - 1 to 1.5
+     - 1.23
+     - 1.19
+     - 1.16
+     - 1.29
+     - 1.21
+   * - input section f0 (GHz)
+     - 1.3 or more
+     - 2.58
+     - 7.89
+     - 2.51
+     - 2.86
+     - 2.49
+   * - input section q
+     - 0.8 or less
+     - 0.63
+     - 0.17
+     - 0.55
+     - 0.68
+     - 0.64
+   * - gm4 R5
+     - 
+     - 0.62
+     - 0.86
+     - 0.67
+     - 0.60
+     - 0.49
+   * - post-amplifier gain
+     - 
+     - 9.93
+     - 9.69
+     - 10.82
+     - 10.20
+     - 8.66
+
+At ss_cold the input section is overdamped, so its phase only reaches -90 deg
+far above its bandwidth, and f0 reads high there.
+
+3. Bias currents
 ================
 
 The bias bench of the same run gives the currents below. The frontend current
 is that of 16 units of the vb3 reference, which is the M3 current of one side.
-It stays within -5.6% and +10% of its tt value.
 
 .. list-table::
    :header-rows: 1
@@ -101,18 +184,24 @@ It stays within -5.6% and +10% of its tt value.
      - ss_hot
      - ff_cold
      - ff_hot
-   * - frontend, one side
+   * - frontend M3, one side
      - 400
      - 378
      - 378
      - 435
      - 440
-   * - ibpa
-     - 103
-     - 96
-     - 97
-     - 114
-     - 115
+   * - vbp diode
+     - 5.93
+     - 4.58
+     - 5.69
+     - 6.24
+     - 7.70
+   * - ibpa (beta multiplier alone)
+     - 98.2
+     - 69.8
+     - 97.3
+     - 97.7
+     - 135.0
    * - ibbuf
      - 103
      - 96
@@ -127,10 +216,10 @@ It stays within -5.6% and +10% of its tt value.
      - 23.0
    * - bias supply, with outputs
      - 329
-     - 304
-     - 308
-     - 362
-     - 368
+     - 282
+     - 314
+     - 352
+     - 396
    * - start-up leakage once running
      - 0.31
      - 0.23
@@ -138,18 +227,16 @@ It stays within -5.6% and +10% of its tt value.
      - 0.44
      - 0.42
 
-3. Departures from the budgets
+4. Departures from the budgets
 ==============================
 
-The booster M2 now carries a defined current from the PMOS source XMB, fed
-from the bias block's constant-gm line vbp, and R1 is returned to vdd through
-the MIM capacitor XC1. Its gain gm2 R1 is 1.13 to 1.33 over the corners and
-the input section's q is 0.64 or less. The booster current spreads 2.14:1
-(95 uA at ss_cold, 203 uA at ff_hot) against a 2:1 target, because the
-constant-gm reference alone spreads 2.01:1. XMB keeps 36 mV above its Vdsat
-at ss_cold. gm4 R5 is about 0.6 to 0.9 instead of about 1.5, because M1's
-wider drain loads outs and the channel would peak at ss_cold with a narrower
-M5. The frontend figures in section 1 are those of the first cut. The
-post-amplifier gain moves from 4.8 at ff_hot to 10.1 at ss_cold with its tail
-current from the flat reference, and the transimpedance row keeps 1.2 dB of
-margin at ff_hot.
+gm4 R5 is 0.5 to 0.9 instead of about 1.5, because M1's wider drain loads
+outs and the channel would peak at ss_cold with a narrower M5. The post-
+amplifier's first stage is an undegenerated pair on one tail, for noise, and
+its second stage carries the degeneration, so the channel gain follows a
+ratio of resistors with the constant-gm bias. Its input capacitance is 343 to
+372 fF, near twice the budget, which lowers the frontend's own bandwidth to
+1281 MHz at ff_hot on the extracted core. The noise target of 0.9 uA is met
+at ss_cold and ff_cold only (doc/notes/noise-target.md). XMB keeps 31 mV above
+its Vdsat at ss_cold and 3 mV at the crossing ss_cold_lowrc
+(doc/crossings.rst).
