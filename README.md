@@ -2,12 +2,14 @@
 
 camtia is a linear optical receiver front end for a 1.25 Gb/s fibre link on
 SKY130, drawn at transistor level. A 200 fF photodiode drives a regulated-cascode
-(RGC) transimpedance stage whose load is a two-transistor active inductor. A
-matched replica RGC, loaded by a 200 fF MIM dummy photodiode, sets the reference
-of a pseudo-differential channel. A two-stage degenerated post-amplifier and two
+(RGC) transimpedance stage whose load is a two-transistor active inductor, and
+whose booster runs on a current of its own. A matched replica RGC, loaded by a
+200 fF MIM dummy photodiode returned to vdd like the photodiode, sets the
+reference of a pseudo-differential channel. A two-stage post-amplifier and two
 source followers drive 150 fF receiver inputs, a DC cancellation loop sinks the
-average photocurrent at the input, and a beta-multiplier bias with start-up feeds
-every block. The supply is 1.71 to 1.89 V over -40 to 85 C.
+average photocurrent at the input, and a beta-multiplier bias with start-up
+feeds every block. The input RGC and its replica are drawn and extracted. The
+supply is 1.71 to 1.89 V over -40 to 85 C.
 
 ## 1. Block diagram
 
@@ -16,102 +18,135 @@ every block. The supply is 1.71 to 1.89 V over -40 to 85 C.
   photodiode   |        +-----------+     +----------+     +---------+
   200 fF   in  |  outs  |           | pap |          | outp|         |
   --->----+----+--[RGC]-+  postamp  +-----+  buffer  +--+--+  150 fF |
-          |        M1-M5| inp       | pan |  2 x SF  +--|--+  150 fF |
+          |   M1-M5, XMB| inp       | pan |  2 x SF  +--|--+  150 fF |
    sink <-+             |           +-----+          | outn|
           |   outr      | inn       |     +----------+  |  |
   inr  +--[replica RGC]-+           |                   |  |
-  200 fF MIM dummy      +-----------+   [integrator]<---+--+
+  200 fF MIM dummy (to vdd)---------+   [integrator]<---+--+
    standing sink <------------------------ vctl (signal sink)
-                     [bias: beta multiplier + start-up] -> every block
+                [bias: beta multiplier, Vgs/R, start-up] -> every block
 ```
 
 The blocks are hand-written SPICE subcircuits, one a file, listed below.
 
 | Cell | File | Function |
 |---|---|---|
-| frontend | cells/frontend.spice | input RGC (M1 to M5, R1), replica RGC and dummy photodiode |
+| frontend | cells/frontend.spice | input RGC (M1 to M5, booster source XMB, R1 with its MIM return), replica RGC and dummy photodiode; drawn by layout/frontend.tcl |
 | dcloop | cells/dcloop.spice | Miller integrator, vctl filter, signal sink on in, standing sink on inr |
-| postamp | cells/postamp.spice | two source-degenerated, resistor-loaded NMOS stages |
+| postamp | cells/postamp.spice | cascoded NMOS pair, then a source-degenerated resistor-loaded stage, on beta-multiplier current |
 | buffer | cells/buffer.spice | two NMOS source followers |
-| bias | cells/bias.spice | beta multiplier, Vgs/R reference, start-up, flat frontend current |
+| bias | cells/bias.spice | beta multiplier, Vgs/R reference, start-up, flat frontend current, booster gate line vbp |
 | camtia | cells/camtia.spice | top level, ports vdd vss in outp outn |
+
+camtia has no clock, state or control input, so it contains no logic, and no
+logic bench, OpenROAD flow or logic fault applies.
 
 ## 2. Results
 
 The table below is copied from build/signoff/camtia/spec/table.md of the run
-`signoff run signoff/camtia.toml` (signoff 1.6c, ngspice 45) made on this tree
-on 2026-12-21. Every figure comes from the schematic with estimated wire loads.
-No figure yet comes from an extracted layout, because the core is not drawn.
+`signoff run signoff/camtia.toml` (signoff 1.6c, ngspice 45) made
+on tree f107d60 on 2026-12-21. Every channel bench of that run simulated
+the extracted frontend (the drawn core, with Magic's capacitances) together
+with the other four blocks as schematics. signoff's own table marks each row
+"met on the schematic", because four blocks are still schematics; the column
+Netlist says which netlist the frontend was.
 
-| Row | Limit | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|
-| transimpedance at 1 MHz | at least 60 | 61.19 | dBohm | ff_hot | met on the schematic |
-| -3 dB bandwidth | at least 700 | 1320 | MHz | ss_hot | met on the schematic |
-| in-band peaking | at most 1.5 | 0.20 | dB | ss_cold | met on the schematic |
-| input noise, 1 MHz to 1 GHz | at most 1.2 | 1.062 | uA rms | ss_hot | met on the schematic |
-| THD, 100 uA pk-pk on 300 uA at 100 MHz | at most 3 | 1.54 | % | ss_cold | met on the schematic |
-| output offset at 500 uA, 30 samples a corner | at most 30 | 7.3 | mV | ss_cold | met on the schematic |
-| power at zero photocurrent | at most 21 | 14.18 | mW | tt | met on the schematic |
-| DC loop cutoff | at most 100 | 23.5 | kHz | ff_cold | met on the schematic |
-| DC loop phase margin | at least 60 | 81.1 | deg | ff_cold | met on the schematic |
-| bias start-up after the ramp | at most 10 | 1.51 | us | ss_cold | met on the schematic |
-| eye opening at tt | at least 35 | 74.0 | mV | tt | met on the schematic |
-| eye opening, every corner | at least 25 | 56.2 | mV | ff_hot | met on the schematic |
-| model bandwidth | at least 700 | | MHz | | not measured, no model yet |
-| model agreement | at most 10 | | % | | not measured, no model yet |
-| bandwidth (stretch) | at least 900 | 1320 | MHz | ss_hot | met on the schematic |
-| dynamic range (stretch) | at least 36 | 36.98 | dB | ss_cold | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Netlist of the frontend | Status |
+|---|---|---|---|---|---|---|
+| transimpedance at 1 MHz | at least 60 | 64.43 | dBohm | ss_cold | extracted | met |
+| -3 dB bandwidth | at least 700 | 1165 | MHz | ff_hot | extracted | met |
+| in-band peaking | at most 1.5 | 0.95 | dB | ss_cold | extracted | met |
+| input noise, 1 MHz to 1 GHz | at most 1.2 | 0.969 | uA rms | ff_hot | extracted | met |
+| THD, 100 uA pk-pk on 300 uA at 100 MHz | at most 3 | 1.72 | % | ss_cold | extracted | met |
+| output offset at 500 uA, 30 samples a corner | at most 30 | 5.7 | mV | ss_cold, sample 7 | extracted | met |
+| power at zero photocurrent | at most 21 | 13.29 | mW | tt | extracted | met |
+| DC loop cutoff | at most 100 | 28.6 | kHz | ff_cold | extracted | met |
+| DC loop phase margin | at least 60 | 77.8 | deg | ss_hot | extracted | met |
+| bias start-up after the ramp | at most 10 | 1.13 | us | ss_cold | extracted | met |
+| eye opening at tt | at least 35 | 97.7 | mV | tt | extracted | met |
+| eye opening, every corner | at least 25 | 83.2 | mV | ss_cold | extracted | met |
+| model bandwidth | at least 700 | | MHz | | | not measured, no model yet |
+| model agreement | at most 10 | | % | | | not measured, no model yet |
+| bandwidth (stretch) | at least 900 | 1165 | MHz | ff_hot | extracted | met |
+| dynamic range (stretch) | at least 36 | 37.1 | dB | ss_cold | extracted | met |
 
-That run ended in SIGNOFF OPEN. The items still open, with their reasons, are
-listed in signoff/pending, which CI prints after every run.
+That run ended in SIGNOFF OPEN, with the planted start-up fault caught. The
+drawn frontend has its own configuration, signoff/frontend.toml, whose run of
+the same tree ended in SIGNOFF PASS: DRC clean in Magic's full rules and the
+KLayout deck, LVS matched, and the frontend bandwidth row (at least 1000 MHz)
+met with 1298 MHz worst, at ff_hot, on Magic's extracted netlist. The items
+still open, with their reasons, are listed in signoff/pending, which CI prints
+after every run. The crossing corners are recorded in doc/crossings.rst and the
+operating point in doc/operating_point.rst.
 
-## 3. Tools
+## 3. Drawn core
+
+layout/frontend.tcl draws the frontend in Magic with the kit's device
+generators and hand-placed wires. Each signal device and its replica form a
+mirrored pair in one row, with a shorted dummy at both ends, and M4 and M4r
+each sit in an isolated p-well in deep n-well whose ring is tied to vdd. The
+cell is 34129 um2. The picture below is made by `make doc/layout.png` from
+the GDS that `make layout` builds (never committed).
+
+![frontend layout](doc/layout.png)
+
+The channel benches simulate the extracted netlist with the fingers of each
+transistor joined back into one multi-finger device (scripts/fingers.py, `make
+extracted`), because 366 separate fingers made the transients about six times
+slower. Every extracted capacitor is kept. signoff does not notice a deep
+n-well whose ring floats, so `make check` also runs scripts/wells.py on the
+extracted frontend, which fails when a well node reaches no port.
+
+## 4. Tools
 
 The project needs the tools below on PATH, with the SKY130 PDK (sky130A) under
 `$PDK_ROOT`.
 
 | Tool | Use |
 |---|---|
-| signoff | sign-off of every row over corners and mismatch |
+| signoff | sign-off of every row over corners and mismatch, DRC, LVS and extraction |
 | ngspice 45 | every bench |
+| Magic and Netgen | the layout script, and signoff's DRC, LVS and extraction |
 | Python 3.11 with NumPy | the post scripts of the benches |
 | pytest | tests of the measurement code |
+| KLayout's Python module ($PYTHON_EXE) | the layout picture only |
 
 signoff is the project's sign-off. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending.
 
-## 4. Use
+## 5. Use
 
-Two commands set up a fresh machine, as root from the project's root. The first
-installs the system packages and a Python environment in build/venv, and the
-second builds the generated bench stimuli.
-
-```
-bash .ci/install
-make build
-```
-
-`make` runs the main job, the channel benches at the typical corner, and prints
-their figures. `make check` runs the tests of the measurement code and then
-`signoff run` on every configuration in signoff/.
+On a fresh clone two commands do all the set-up. `make` builds the Python
+environment in build/venv from requirements.txt, draws and extracts the core,
+and runs the main job, the channel benches at the typical corner. `make check`
+runs the tests of the measurement code, then `signoff run` on every
+configuration in signoff/ and the well check.
 
 ```
 make
 make check
 ```
 
-`make blocks` runs the block benches at the five corners and prints the node
-table of each block. `make offset-zero` repeats the offset bench at zero
-photocurrent.
+The machine's own packages (make, and a check that ngspice, Magic, Netgen,
+OpenVAF, signoff and the PDK are there) are installed by `bash .ci/install` as
+root, which CI runs first.
 
-## 5. Layout of the project
+| Target | What it runs |
+|---|---|
+| `make blocks` | the block benches at the five corners on the extracted core, and the device tables (frontend_op, noise_parts) on the schematic |
+| `make offset-zero` | the offset bench at zero photocurrent, 30 samples at each corner |
+| `make crossings` | block, channel and offset benches at the crossing corners, rewriting doc/crossings_figures.rst |
+| `make layout`, `make extracted` | the GDS of the frontend, and its extracted netlist with joined fingers |
+
+## 6. Layout of the project
 
 | Folder | Contents |
 |---|---|
 | cells | one subcircuit a block, and the top level |
-| benches | channel benches (one a figure) and block benches, plain ngspice decks |
-| scripts | post scripts that measure THD, eye, loop margin and dynamic range, and the stimulus generator |
-| tests | pytest tests of the measurement code; test inputs in tests/cases |
-| signoff | sign-off configuration, the locked limits and the pending list |
-| doc | design review, operating point and design notes |
+| layout | the Magic script of the drawn frontend |
+| benches | channel benches (one a figure), block benches and the crossing configuration, plain ngspice decks |
+| scripts | post scripts that measure THD, eye, loop margin and dynamic range, the stimulus generator, the crossing table, the finger join, the well check and the layout picture |
+| tests | pytest tests of the measurement code, test inputs in tests/cases, planted faults in tests/faults |
+| signoff | sign-off configurations, the locked limits and the pending list |
+| doc | design review, operating point, crossings, layout picture and design notes |
