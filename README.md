@@ -47,9 +47,9 @@ The table below is copied from build/signoff/camtia/spec/table.md of the run
 `signoff run signoff/camtia.toml` (signoff 1.6c, ngspice 45) made
 on tree f107d60 on 2026-12-21. Every channel bench of that run simulated
 the extracted frontend (the drawn core, with Magic's capacitances) together
-with the other four blocks as schematics. signoff's own table marks each row
-"met on the schematic", because four blocks are still schematics; the column
-Netlist says which netlist the frontend was.
+with the other four blocks as schematics. signoff's own table marks each of
+these rows "met on the schematic" (a tool row in signoff/pending), so the
+column Netlist says which netlist the frontend was.
 
 | Row | Limit | Worst | Unit | Where | Netlist of the frontend | Status |
 |---|---|---|---|---|---|---|
