@@ -237,6 +237,10 @@ its second stage carries the degeneration, so the channel gain follows a
 ratio of resistors with the constant-gm bias. Its input capacitance is 343 to
 372 fF, near twice the budget, which lowers the frontend's own bandwidth to
 1281 MHz at ff_hot on the extracted core. The noise target of 0.9 uA is met
-at ss_cold and ff_cold only (doc/notes/noise-target.md). XMB keeps 31 mV above
-its Vdsat at ss_cold and 3 mV at the crossing ss_cold_lowrc
-(doc/crossings.rst).
+at ss_cold and ff_cold only (doc/notes/noise-target.md).
+
+M1's gate sits 0.119 V below vdd at ss_cold, short of the 0.15 V that the
+budget gives the booster load. That drop was asked so that the load can carry
+a defined current, and XMB does so in saturation with 31 mV above its Vdsat
+at ss_cold and 3 mV at the crossing ss_cold_lowrc (doc/crossings.rst). A
+wider or body-tied M1 was tried for more room (doc/notes/frontend-booster-current.md).
