@@ -244,3 +244,49 @@ budget gives the booster load. That drop was asked so that the load can carry
 a defined current, and XMB does so in saturation with 31 mV above its Vdsat
 at ss_cold and 3 mV at the crossing ss_cold_lowrc (doc/crossings.rst). A
 wider or body-tied M1 was tried for more room (doc/notes/frontend-booster-current.md).
+
+5. Offset at zero photocurrent
+==============================
+
+At zero photocurrent the signal sink settles near the standing sink's current
+whatever the sign of the mismatch, and a part whose loop rails keeps its
+offset. ``make offset-zero`` on 2026-12-21 (tree f107d60) ran the offset bench
+at zero average photocurrent with 30 mismatch samples at each corner, with the
+extracted frontend. No run was voided and vctl stayed well inside its range.
+The standing sink carries 117 to 119 uA (dcloop_ac of the same tree).
+
+The table gives the worst offset and the range of vctl at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - worst offset (mV)
+     - 5.39
+     - 5.70
+     - 5.19
+     - 5.68
+     - 5.22
+   * - offset sigma (mV)
+     - 2.21
+     - 2.40
+     - 2.11
+     - 2.38
+     - 2.12
+   * - vctl, least (V)
+     - 0.824
+     - 0.863
+     - 0.820
+     - 0.838
+     - 0.795
+   * - vctl, greatest (V)
+     - 0.862
+     - 0.899
+     - 0.860
+     - 0.872
+     - 0.838
