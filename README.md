@@ -44,8 +44,9 @@ logic bench, OpenROAD flow or logic fault applies.
 ## 2. Results
 
 The table below is copied from build/signoff/camtia/spec/table.md of the run
-`signoff run signoff/camtia.toml` (signoff 1.6c, ngspice 45) made
-on tree f107d60 on 2026-12-21. Every channel bench of that run simulated
+`signoff run signoff/camtia.toml` (signoff 1.6c, ngspice 45) that `make check`
+made in `.ci/run` on a clean clone of tree e064c7c on 2026-12-21 (4 min 17 s
+in all). Every channel bench of that run simulated
 the extracted frontend (the drawn core, with Magic's capacitances) together
 with the other four blocks as schematics. signoff's own table marks each of
 these rows "met on the schematic" (a tool row in signoff/pending), so the
