@@ -30,15 +30,15 @@ set shared  {vdd vss vb3 vb5 vbp}
 set ports   {vdd vss in inr outs outr vb3 vb5 vbp}
 
 # ---------------------------------------------------------------- rules (um)
-set gap      2.0
-set rowgap   1.5
-set dnwgap   5.0
+set gap        2.0
+set rowgap     1.5
+set dnwgap     5.0
 set wellmargin 2.0
-set via      0.26
-set via2     0.34
-set track    0.5
-set rail     1.2
-set pitch    1.5
+set via        0.26
+set via2       0.34
+set track      0.5
+set rail       1.2
+set pitch      1.5
 
 # ---------------------------------------------------------------- helpers
 proc u {x} { return [expr {round($x * 200.0)}] }
@@ -88,14 +88,6 @@ proc rects {cell layer} {
   }
   close $file
   return $found
-}
-
-proc bbox {cell} {
-  set file [open $cell.mag]
-  set text [read $file]
-  close $file
-  regexp {FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $text -> a b c d
-  return [list $a $b $c $d]
 }
 
 # full extent of a saved cell, every layer
@@ -210,10 +202,10 @@ proc mos_wire {cell x0 y0 nets side dummy} {
     if {$i % 2} { via1_at $cx $dy } else { via1_at $cx $sy }
     incr i
   }
-  paint_u metal2 [expr {$x0 + $sx1}] [expr {$dy - $h}] $edge [expr {$dy + $h}]
-  paint_u metal2 [expr {$x0 + $sx1}] [expr {$sy - $h}] $edge [expr {$sy + $h}]
-  paint_u metal2 [expr {$x0 + $sx2}] [expr {$dy - $h}] $edge [expr {$dy + $h}]
-  paint_u metal2 [expr {$x0 + $sx2}] [expr {$sy - $h}] $edge [expr {$sy + $h}]
+  set mx1 [expr {min($x0 + $sx1, $edge)}]
+  set mx2 [expr {max($x0 + $sx2, $edge)}]
+  paint_u metal2 $mx1 [expr {$dy - $h}] $mx2 [expr {$dy + $h}]
+  paint_u metal2 $mx1 [expr {$sy - $h}] $mx2 [expr {$sy + $h}]
   line $d $dy $edge $side
   line $s $sy $edge $side
 
@@ -269,7 +261,6 @@ proc res_wire {cell x0 y0 nets side dummy} {
 set stubs {}
 proc mim_wire {cell x0 y0 nets side} {
   lassign $nets top bottom
-  set plates [rects $cell metal4]
   set strip [rects $cell via3]
   lassign [lindex $strip 0] sx1 sy1 sx2 sy2
   set contact [lindex [rects $cell mimcapcontact] 0]
