@@ -62,7 +62,7 @@ xr5     vb5    vss    vss         sky130_fd_pr__res_high_po w=0.69 l=20
 * ---------------------------------------------------------------- booster gate line
 * Two thirds constant-gm copy of the beta current and one third Vgs/R copy.
 * The constant-gm current alone spreads 2.01:1 over the corners, and the
-* booster mirror loses another 6% at ss_cold.
+* booster mirror loses another 7.5% at ss_cold.
 xmn9    vbp    n1     vss    vss  sky130_fd_pr__nfet_01v8 w=6.5 l=2 ad=1.885 as=1.885 pd=7.58 ps=7.58
 xmn10   vbp    nv     vss    vss  sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * three fingers of the booster source XMB, 1:24

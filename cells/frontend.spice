@@ -12,7 +12,7 @@ XM1    outs g1   in   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=90  nf=18 ad=13.05 a
 * booster in weak inversion, holds in near 0.67 V at ss_cold
 XM2    g1   in   vss  vss  sky130_fd_pr__nfet_01v8 L=0.5  W=220 nf=44 ad=31.9  as=33.35 pd=232.8 ps=243.3
 * Booster current source, 24 times the bias block's vbp diode. L of 1 um
-* keeps the mirror within 7% at the 0.12 V left to it at ss_cold.
+* keeps the mirror within 7.5% at the 0.12 V left to it at ss_cold.
 XMB    g1   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1    W=360 nf=72 ad=52.2  as=53.65 pd=380.9 ps=391.5
 * booster load, gm2 R1 of 1.16 to 1.29 over the corners
 XR1    g1   c1   vss       sky130_fd_pr__res_high_po w=1.41 l=0.7

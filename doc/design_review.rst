@@ -148,7 +148,7 @@ was changed.
      - frontend_op (``make blocks``) prints the booster current (101 to
        182 uA, a spread of 1.80), gm2 R1 (1.16 to 1.29), the drop across XMB
        and its margin (31 mV at ss_cold), M1's margin (0.125 V or more) and
-       q (0.67 or less) at every corner. The crossings are in
+       q (0.68 or less) at every corner. The crossings are in
        doc/crossings.rst.
    * - R11
      - The dummy photodiode returned to vss while the photodiode returns to
@@ -207,14 +207,15 @@ was changed.
      - serious
      - R1 is AC-coupled to vdd (corner near 125 MHz), so gm2 R1 is the
        high-frequency gain.
-     - frontend_op: gm2 R1 of 1.16 to 1.29, q of 0.67 or less.
+     - frontend_op: gm2 R1 of 1.16 to 1.29, q of 0.68 or less.
    * - R18
      - A 0.8 uA target was below the floor of the levers first named, and a
        replica filter defeated supply rejection.
      - serious
      - Target 0.9 uA, worked on the post-amplifier, the sinks and the
        booster; no replica filter.
-     - As R12. The remaining gap (up to 0.06 uA at ff_hot) is in M3, M4
+     - As R12. The remaining gap (up to 0.07 uA at ff_hot on the extracted
+       core) is in M3, M4
        and M5 of both sides, 0.72 to 0.81 uA.
    * - R19
      - The PMOS gate line, the frontend fixture, the frontend row and the
