@@ -30,7 +30,11 @@ $(PYTHONENV): requirements.txt
 	cp requirements.txt $@
 
 # ---------------------------------------------------------------- generated files
-build: $(PYTHONENV) benches/prbs7.inc
+build: $(PYTHONENV) benches/prbs7.inc build/camtia.osdi
+
+build/camtia.osdi: model/camtia.va
+	mkdir -p build
+	openvaf $< -o $@
 
 benches/prbs7.inc: scripts/stimulus.py scripts/measure.py | $(PYTHONENV)
 	python3 scripts/stimulus.py

@@ -47,6 +47,12 @@ let gain_db = 20*log10(a_lf)
 let bw_mhz  = f_bw/1e6
 let cin_ff  = c_in
 print gain gain_db bw_mhz cin_ff
+
+* gain into 150 fF, for the model
+set wr_singlescale
+set wr_vecnames
+let h_buf = v(outp) - v(outn)
+wrdata buffer_gain.dat h_buf
 .endc
 
 .end

@@ -8,6 +8,9 @@ frontend_ac  frontend nodes, transimpedance, bandwidth and noise
 * frontend_op on the schematic.
 .include frontend.inc
 
+* test current into outs, off unless the impedance is measured
+Iout  0 outs dc 0 ac 0
+
 .control
 optran 1 1 1 1u 1m 0
 
@@ -58,6 +61,30 @@ let s = integ(inoise_spectrum^2)
 let in_total_ua = sqrt(s[nlast])*1e6
 let in_rms_ua = sqrt(in_total_ua^2 - n_bench_ua^2)
 print in_rms_ua in_total_ua n_bench_ua
+
+* ---------------------------------------------------------------- curves for the model
+* Transfer to outs-outr and the impedance at outs (M4 with M5, in parallel
+* with M1's drain and the post-amplifier input), then the static transfer.
+* The input noise density leaves out the bench sinks, as in_rms_ua does.
+set wr_singlescale
+set wr_vecnames
+let in_own = sqrt(inoise_spectrum^2 - pfix/gain2)
+wrdata frontend_noise.dat in_own
+
+ac dec 40 1e5 2e10
+let zt_fe = v(outs) - v(outr)
+wrdata frontend_zt.dat zt_fe
+alter @ipd[acmag] = 0
+alter @iout[acmag] = 1
+ac dec 40 1e5 2e10
+let zout = v(outs)
+wrdata frontend_zout.dat zout
+alter @iout[acmag] = 0
+alter @ipd[acmag] = 1
+
+dc ipd -300u 300u 10u
+let vfe = v(outs) - v(outr)
+wrdata frontend_dc.dat vfe
 .endc
 
 .end

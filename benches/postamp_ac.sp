@@ -84,6 +84,12 @@ let peaking_db = 20*log10(n_pk)
 let cin_ff     = c_in
 print gain gain_db gain1 noninv bw_mhz bw_pin_mhz bw1_mhz peaking_db cin_ff
 
+* gain from the pins, for the model
+set wr_singlescale
+set wr_vecnames
+let h_pin = (v(pap) - v(pan))/(v(inp) - v(inn))
+wrdata postamp_gain.dat h_pin
+
 * input-referred noise, white density at 100 MHz and 1 MHz to 1 GHz total
 noise v(pap,pan) vd dec 40 1e6 1e9
 setplot noise1
@@ -92,6 +98,12 @@ print vn_nv
 setplot noise2
 let vn_uv = inoise_total*1e6
 print vn_uv
+
+* static transfer from the pins, for the model's output limit
+dc vd -0.4 0.4 0.01
+let vpin = v(inp) - v(inn)
+let vpa  = v(pap) - v(pan)
+wrdata postamp_dc.dat vpin vpa
 .endc
 
 .end

@@ -1,0 +1,3 @@
+missing  deck whose include is not there
+.include nothing.inc
+.end
