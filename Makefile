@@ -14,7 +14,7 @@ SIMFLAGS  := $(if $(JOBS),-j $(JOBS))
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build check test signoff blocks offset-zero crossings layout extracted
+.PHONY: all build check test signoff blocks offset-zero crossings layout extracted model-fit eye-model linearity-model
 
 # ---------------------------------------------------------------- main job
 all: build extracted
@@ -94,3 +94,16 @@ crossings: build extracted
 	signoff sim benches/crossings.toml offset --corner $(CROSSINGS) --at iavg=0 --out build/signoff/crossings/offset-zero $(SIMFLAGS)
 	python3 scripts/crossings.py build/signoff/crossings $(CROSSINGS) > build/signoff/crossings/figures.rst
 	cp build/signoff/crossings/figures.rst doc/crossings_figures.rst
+
+# ---------------------------------------------------------------- records on the model, outside CI
+RECORDS := build/records
+FIT     := $(RECORDS)/fit/spec/model/tt
+
+model-fit: build extracted
+	signoff sim signoff/camtia.toml model --corner tt --out $(RECORDS)/fit
+
+eye-model: model-fit
+	python3 scripts/records.py eye $(FIT) $(RECORDS)/eye-model
+
+linearity-model: model-fit
+	python3 scripts/records.py linearity $(FIT) $(RECORDS)/linearity-model
