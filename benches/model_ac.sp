@@ -26,6 +26,10 @@ if peaking_db < 0
   let peaking_db = 0
 end
 print bw_mhz peaking_db
+set wr_singlescale
+set wr_vecnames
+let zt_model = v(outp)-v(outn)
+wrdata model_zt.dat zt_model
 
 * ---------------------------------------------------------------- noise
 * Each of the model's three sources is printed at the output, where ngspice

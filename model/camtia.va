@@ -46,7 +46,7 @@ module camtia(in, outp, outn, vss);
 
     // ------------------------------------------------------------ noise
     parameter real i_white  = 25e-12  from [0:inf);   // input, A/sqrt(Hz)
-    parameter real f_noise  = 2.7e9   from (0:inf);   // rising part equals white here, Hz
+    parameter real i_rise   = 10e-12  from [0:inf);   // rising part at 1 GHz, A/sqrt(Hz)
     parameter real e_pa     = 2.7e-9  from [0:inf);   // post-amplifier input, V/sqrt(Hz)
 
     real scale, i_pd, w_hp, w_in, tau_out, w_pa, w_buf, i_m, i_load, v_fe, v_lim;
@@ -60,12 +60,12 @@ module camtia(in, outp, outn, vss);
         w_buf   = `M_TWO_PI*f_buf;
 
         // ---------------------------------------------------------- input
-        // S(f) = i_white^2 (1 + (f/f_noise)^2). flicker_noise with exponent
+        // S(f) = i_white^2 + i_rise^2 (f/1 GHz)^2. flicker_noise with exponent
         // -2 gives the rising part; a white source behind ddt on an internal
         // node reads zero in ngspice's .noise.
         I(in, vss) <+ V(in, vss)/r_in;
         I(in, vss) <+ white_noise(i_white*i_white, "input");
-        I(in, vss) <+ flicker_noise(i_white*i_white/(f_noise*f_noise), -2, "rising");
+        I(in, vss) <+ flicker_noise(i_rise*i_rise/1e18, -2, "rising");
         i_pd = scale*V(in, vss)/r_in;
 
         // ---------------------------------------------------------- DC loop
@@ -92,12 +92,14 @@ module camtia(in, outp, outn, vss);
         v_fe = (r_load*V(y2) + l_load/tau_out*V(y2d))/scale;
 
         // ---------------------------------------------------------- post-amplifier
-        // pa = a_pa (v_fe + e)/(1 + s/(q_pa w_pa) + s^2/w_pa^2), then a tanh limit
+        // pa = a_pa (v_fe + e)/(1 + s/(q_pa w_pa) + s^2/w_pa^2), then a tanh limit.
+        // tanh is written out with exp, because OpenVAF's tanh here gave a
+        // small-signal gain off by 5% in magnitude and 3 deg in phase at 1 GHz.
         I(epa) <+ V(epa);
         I(epa) <+ white_noise(e_pa*e_pa, "postamp");
         I(pa)  <+ ddt(V(pa))/w_pa - V(pad);
         I(pad) <+ ddt(V(pad))/w_pa + V(pad)/q_pa + V(pa) - a_pa*(v_fe + V(epa));
-        v_lim = v_sat*tanh(V(pa)/v_sat);
+        v_lim = v_sat*(1 - 2/(exp(2*V(pa)/v_sat) + 1));
 
         // ---------------------------------------------------------- buffer
         // ob = a_buf v_lim/(1 + s/w_buf)

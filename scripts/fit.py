@@ -175,23 +175,26 @@ def limit_curve(x, y, steps=400):
 
 # ---------------------------------------------------------------- noise
 
-def white_and_rising(frequency, density, f_min):
-    """(white density, f_noise) of S(f) = white^2 (1 + (f/f_noise)^2).
+def white_and_rising(frequency, density, f_min, f_ref=1e9):
+    """(white, rising) densities of S(f) = white^2 + rising^2 (f/f_ref)^2.
 
     A linear fit of the power density against f^2 above f_min, each point
     weighted by its own size, so the flicker part below f_min is left out.
+    A density that does not rise in the window gets a rising part of zero.
     """
     frequency, density = _checked(frequency, density, least=5)
     keep = frequency >= f_min
     if keep.sum() < 5:
         raise FitError(f"{keep.sum()} points above {f_min:.3g} Hz, fewer than 5")
     frequency, power = frequency[keep], np.asarray(density, float)[keep] ** 2
-    if np.any(power <= 0):
+    if np.any(np.asarray(density, float)[keep] <= 0):
         raise FitError("the noise density is not positive")
-    white, rising = _solve([np.ones_like(frequency), frequency ** 2], power, 1 / power).real
-    if white <= 0 or rising <= 0:
-        raise FitError(f"the density is not white plus rising (terms {white:.3g}, {rising:.3g})")
-    return math.sqrt(white), math.sqrt(white / rising)
+    white, rising = _solve([np.ones_like(frequency), (frequency / f_ref) ** 2], power, 1 / power).real
+    if rising < 0:
+        white, rising = float(np.sum(1 / power) / np.sum(1 / power ** 2)), 0.0
+    if white <= 0:
+        raise FitError(f"the density has no white part (term {white:.3g})")
+    return math.sqrt(white), math.sqrt(rising)
 
 
 # ---------------------------------------------------------------- bandwidth

@@ -21,6 +21,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import numpy as np  # noqa: E402
+
 import fit  # noqa: E402
 import measure  # noqa: E402
 
@@ -33,7 +35,7 @@ CONFIG = ROOT / "signoff" / "camtia.toml"
 # over the whole sweep, because its inductance shows only above 5 GHz.
 WINDOW = 1.5
 F_MAX_LOAD = 2e10
-F_MIN_NOISE = 10e6
+F_MIN_NOISE = 100e6
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
                     r"failed!|cannot open|unable to open|undefined parameter|not a valid .* line", re.I)
@@ -157,7 +159,7 @@ def parameters(folder, logs, vdd):
 
     # noise
     f_n, density = measure.real_trace(fe / "frontend_noise.dat")
-    p["i_white"], p["f_noise"] = fit.white_and_rising(f_n, density, F_MIN_NOISE)
+    p["i_white"], p["i_rise"] = fit.white_and_rising(f_n, density, F_MIN_NOISE)
     vn_nv, = need(values(logs["postamp_ac"], "postamp_ac"), "postamp_ac", "vn_nv")
     p["e_pa"] = vn_nv * 1e-9
 
@@ -168,8 +170,20 @@ def parameters(folder, logs, vdd):
     return p
 
 
+def equations(p, frequency):
+    """Differential transimpedance that the model's equations give, small signal."""
+    s = 2j * np.pi * np.asarray(frequency, float)
+    high_pass = s / (s + 2 * np.pi * p["f_hp"])
+    omega_in, omega_pa = 2 * np.pi * p["f0_in"], 2 * np.pi * p["f0_pa"]
+    pair = p["a_in"] / (1 + s / (p["q_in"] * omega_in) + (s / omega_in) ** 2)
+    load = fit.load_impedance(frequency, p["r_load"], p["l_load"], p["tau_load"], p["c_out"])
+    postamp = p["a_pa"] / (1 + s / (p["q_pa"] * omega_pa) + (s / omega_pa) ** 2)
+    buffer = p["a_buf"] / (1 + s / (2 * np.pi * p["f_buf"]))
+    return high_pass * pair * load * postamp * buffer
+
+
 CARD_ORDER = ("r_in", "f_hp", "a_in", "f0_in", "q_in", "r_load", "l_load", "tau_load", "c_out", "k2_in", "k3_in",
-              "a_pa", "f0_pa", "q_pa", "v_sat", "a_buf", "f_buf", "v_cm", "i_white", "f_noise", "e_pa")
+              "a_pa", "f0_pa", "q_pa", "v_sat", "a_buf", "f_buf", "v_cm", "i_white", "i_rise", "e_pa")
 
 
 def card(p, corner):
@@ -186,7 +200,7 @@ PRINTED = (("r_in_ohm", "r_in", 1), ("f_hp_khz", "f_hp", 1e-3), ("a_in", "a_in",
            ("tau_load_ps", "tau_load", 1e12),            ("c_out_ff", "c_out", 1e15), ("k2_in_per_ma", "k2_in", 1e-3), ("k3_in_per_ma2", "k3_in", 1e-6),
            ("a_pa", "a_pa", 1), ("f0_pa_mhz", "f0_pa", 1e-6), ("q_pa", "q_pa", 1), ("v_sat_v", "v_sat", 1),
            ("a_buf", "a_buf", 1), ("f_buf_mhz", "f_buf", 1e-6), ("v_cm_v", "v_cm", 1),
-           ("i_white_pa", "i_white", 1e12), ("f_noise_mhz", "f_noise", 1e-6), ("e_pa_nv", "e_pa", 1e9))
+           ("i_white_pa", "i_white", 1e12), ("i_rise_pa", "i_rise", 1e12), ("e_pa_nv", "e_pa", 1e9))
 
 
 # ---------------------------------------------------------------- main
@@ -217,6 +231,12 @@ def main():
         place, log = run("model_ac", MODEL_DECK.read_text().splitlines()[1:], folder, [])
         model = values(log, "model_ac")
         bw_model, zt_model, peaking, in_rms = need(model, "model_ac", "bw_mhz", "zt_dbohm", "peaking_db", "in_rms_ua")
+        # the compiled model must follow its own equations
+        f_model, _ = measure.complex_trace(place / "model_zt.dat")
+        keep = f_model >= 1e6
+        bw_equations = fit.bandwidth(f_model[keep], equations(p, f_model[keep])) / 1e6
+        if abs(bw_model / bw_equations - 1) > 0.01:
+            raise ModelError(f"model_ac: the compiled model gives {bw_model:.4g} MHz, its equations {bw_equations:.4g} MHz")
         sources = need(model, "model_ac", "out_white_uv", "out_rising_uv", "out_postamp_uv")
         if not all(source > 0 for source in sources):
             raise ModelError("model_ac: a noise source of the model is silent in .noise")
@@ -227,6 +247,7 @@ def main():
     for name, key, scale in PRINTED:
         print(f"{name} = {p[key] * scale:.6g}")
     print(f"channel_bw_mhz = {bw_channel:.6g}")
+    print(f"equations_bw_mhz = {bw_equations:.6g}")
     print(f"zt_dbohm = {zt_model:.6g}")
     print(f"peaking_db = {peaking:.6g}")
     print(f"in_rms_ua = {in_rms:.6g}")

@@ -116,31 +116,40 @@ def test_one_sided_curve_fails():
 
 def test_white_and_rising_found():
     frequency = np.geomspace(1e6, 1e9, 61)
-    density = 25e-12 * np.sqrt(1 + (frequency / 2.7e9) ** 2)
-    white, corner = fit.white_and_rising(frequency, density, 10e6)
+    density = np.sqrt(25e-12 ** 2 + (12e-12 * frequency / 1e9) ** 2)
+    white, rising = fit.white_and_rising(frequency, density, 100e6)
     assert white == pytest.approx(25e-12, rel=1e-3)
-    assert corner == pytest.approx(2.7e9, rel=1e-3)
+    assert rising == pytest.approx(12e-12, rel=1e-3)
 
 
 def test_flicker_below_window_is_left_out():
     frequency = np.geomspace(1e6, 1e9, 61)
-    density = 25e-12 * np.sqrt(1 + (frequency / 2.7e9) ** 2 + np.where(frequency < 10e6, 3e6 / frequency, 0))
-    white, _ = fit.white_and_rising(frequency, density, 10e6)
+    density = np.sqrt(25e-12 ** 2 * (1 + np.where(frequency < 100e6, 3e6 / frequency, 0)) + (12e-12 * frequency / 1e9) ** 2)
+    white, rising = fit.white_and_rising(frequency, density, 100e6)
     assert white == pytest.approx(25e-12, rel=1e-3)
+    assert rising == pytest.approx(12e-12, rel=1e-3)
 
 
-def test_falling_density_fails():
-    frequency = np.geomspace(1e6, 1e9, 61)
-    with pytest.raises(fit.FitError):
-        fit.white_and_rising(frequency, 25e-12 * (1e6 / frequency), 10e6)
+def test_falling_density_has_no_rising_part():
+    frequency = np.geomspace(1e8, 1e9, 21)
+    density = 25e-12 * np.sqrt(1 + 1e8 / frequency)
+    white, rising = fit.white_and_rising(frequency, density, 100e6)
+    assert rising == 0
+    assert 25e-12 < white < 25e-12 * math.sqrt(2)
 
 
 def test_negative_density_fails():
     frequency = np.geomspace(1e6, 1e9, 61)
     density = np.full_like(frequency, 25e-12)
-    density[30] = -1e-12
+    density[50] = -1e-12
     with pytest.raises(fit.FitError):
-        fit.white_and_rising(frequency, density, 10e6)
+        fit.white_and_rising(frequency, density, 100e6)
+
+
+def test_window_above_data_fails():
+    frequency = np.geomspace(1e6, 1e9, 61)
+    with pytest.raises(fit.FitError):
+        fit.white_and_rising(frequency, np.full_like(frequency, 25e-12), 2e9)
 
 
 # ---------------------------------------------------------------- bandwidth

@@ -68,3 +68,31 @@ def test_main_without_signoff_environment_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert model.main() == 1
     assert "error:" in capsys.readouterr().out
+
+
+def parameters(**changes):
+    base = {"f_hp": 20e3, "a_in": 1.0, "f0_in": 2e9, "q_in": 0.7, "r_load": 234.0, "l_load": 1.9e-9,
+            "tau_load": 37e-12, "c_out": 330e-15, "a_pa": 10.0, "f0_pa": 3e9, "q_pa": 0.88,
+            "a_buf": 0.85, "f_buf": 10e9}
+    return base | changes
+
+
+def test_equations_band_gain():
+    assert abs(model.equations(parameters(), [1e6])[0]) == pytest.approx(234.0 * 10.0 * 0.85, rel=1e-3)
+
+
+def test_equations_sign_follows_gains():
+    assert model.equations(parameters(a_pa=-10.0), [1e6])[0].real < 0
+    assert model.equations(parameters(), [1e6])[0].real > 0
+
+
+def test_equations_high_pass_corner():
+    low = model.equations(parameters(), [20e3])[0]
+    assert abs(low) == pytest.approx(234.0 * 10.0 * 0.85 / 2 ** 0.5, rel=1e-3)
+
+
+def test_equations_follow_input_pole_pair():
+    # at f0 the pair alone gives q_in with -90 deg; the rest is nearly flat at 10 MHz
+    wide = parameters(f0_in=10e6, q_in=2.0)
+    ratio = model.equations(wide, [10e6])[0] / model.equations(parameters(), [10e6])[0]
+    assert abs(ratio) == pytest.approx(2.0, rel=0.02)
