@@ -10,6 +10,8 @@ op
 let residual_mv = 1000*(v(outp)-v(outn))
 let vctl = v(xdut.xloop.vctl)
 print residual_mv vctl
+let outcm_v = (v(outp)+v(outn))/2
+print outcm_v
 
 ac dec 40 1e5 2e10
 let zdb = db(v(outp)-v(outn))
@@ -25,5 +27,9 @@ if peaking_db < 0
   let peaking_db = 0
 end
 print bw_mhz peaking_db
+
+set wr_singlescale
+set wr_vecnames
+wrdata ac.dat zdb
 .endc
 .end

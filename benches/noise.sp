@@ -16,6 +16,11 @@ let vctl = v(xdut.xloop.vctl)
 print residual_mv vctl
 
 noise v(outp,outn) ipd dec 40 1e6 1e9
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat inoise_spectrum
+
 setplot noise2
 let in_rms_ua = inoise_total*1e6
 print in_rms_ua

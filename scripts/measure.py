@@ -55,6 +55,17 @@ def real_trace(path):
     return scale, data[:, 1]
 
 
+def named_traces(path, names):
+    """(scale, [values of each name]) of a file holding exactly the real vectors named, in order."""
+    found, data = read_table(path)
+    if found[1:] != list(names):
+        raise MeasureError(f"{path}: holds '{' '.join(found[1:])}', expected '{' '.join(names)}'")
+    scale = data[:, 0]
+    if np.any(np.diff(scale) <= 0):
+        raise MeasureError(f"{path}: the scale does not rise")
+    return scale, [data[:, column] for column in range(1, data.shape[1])]
+
+
 def complex_trace(path):
     """(frequency, complex response) of a file holding one complex AC vector."""
     names, data = read_table(path)
@@ -206,9 +217,54 @@ def loop_figures(frequency, response, midband=10e6):
     return low_corner, margin
 
 
+def window_mean(time, value, begin, end):
+    """Time average of value from begin to end, both inside the record."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if not time[0] <= begin < end <= time[-1]:
+        raise MeasureError(f"the window {begin:.4g} s to {end:.4g} s is not inside the record")
+    inside = (time > begin) & (time < end)
+    grid = np.concatenate(([begin], time[inside], [end]))
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (end - begin))
+
+
+def settling(time, value, start, band, tail):
+    """Settling of a step response whose input steps at start.
+
+    The final value is the mean of the last tail seconds, all of which must lie
+    within band of it. Returns the time after start at which the value last
+    leaves the band around the final value, the signed deviation from the final
+    value of largest size after start, and the final value.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if not time[0] <= start < time[-1] - tail:
+        raise MeasureError(f"the record from {time[0]:.4g} s to {time[-1]:.4g} s has no room for the step at {start:.4g} s and a {tail:.4g} s tail")
+    final = window_mean(time, value, time[-1] - tail, time[-1])
+    deviation = value - final
+    if np.max(np.abs(deviation[time >= time[-1] - tail])) > band:
+        raise MeasureError(f"the record ends before it settles: its last {tail:.4g} s stray more than {band:.4g} from their mean")
+    after = np.nonzero(time > start)[0]
+    peak = float(deviation[after[np.argmax(np.abs(deviation[after]))]])
+    outside = after[np.abs(deviation[after]) > band]
+    if len(outside) == 0:
+        return 0.0, peak, final
+    last = outside[-1]
+    above, below = abs(deviation[last]), abs(deviation[last + 1])
+    share = (above - band) / (above - below)
+    return float(time[last] + share * (time[last + 1] - time[last]) - start), peak, final
+
+
 # ---------------------------------------------------------------- operating point
 
-def residual_fault(residual_mv, vctl, vdd, limit_mv=10.0, rail_v=0.15):
+RAIL_V = 0.15
+
+
+def in_range(vctl, vdd, rail_v=RAIL_V):
+    """True when every vctl value keeps rail_v from both supply rails."""
+    vctl = np.asarray(vctl, float)
+    return bool(np.all(vctl > rail_v) and np.all(vctl < vdd - rail_v))
+
+
+def residual_fault(residual_mv, vctl, vdd, limit_mv=10.0, rail_v=RAIL_V):
     """Why the run must be void, or '' when the loop has settled.
 
     The loop has not settled when the differential output is off by more than
@@ -217,7 +273,6 @@ def residual_fault(residual_mv, vctl, vdd, limit_mv=10.0, rail_v=0.15):
     for name, number in (("residual_mv", residual_mv), ("vctl", vctl), ("vdd", vdd)):
         if number is None or not math.isfinite(number):
             return f"{name} was not measured"
-    in_range = rail_v < vctl < vdd - rail_v
-    if abs(residual_mv) > limit_mv and in_range:
+    if abs(residual_mv) > limit_mv and in_range(vctl, vdd, rail_v):
         return f"loop residual {residual_mv:.3g} mV exceeds {limit_mv:g} mV with the sink in range (vctl {vctl:.3f} V)"
     return ""

@@ -76,16 +76,26 @@ def eye():
     show("eye_delay_ps", delay * 1e12)
 
 
-def dr():
-    levels, figures = [], []
-    for path in sorted(folder().glob("dr_*.dat")):
+def thd_points(run):
+    """(pk-pk input in uA, THD in %) of each dr_<level>.dat in run, by rising input."""
+    points = []
+    for path in Path(run).glob("dr_*.dat"):
         match = re.fullmatch(r"dr_(\d+)\.dat", path.name)
         if not match:
             raise measure.MeasureError(f"{path.name}: not a dr_<pk-pk uA>.dat file")
         time, value = measure.real_trace(path)
-        levels.append(int(match[1]) * 1e-6 / (2 * math.sqrt(2)))
-        figures.append(measure.thd_percent(time, value, stimulus.THD_FREQUENCY))
-        show(f"thd{match[1]}_pct", figures[-1])
+        points.append((int(match[1]), measure.thd_percent(time, value, stimulus.THD_FREQUENCY)))
+    if not points:
+        raise measure.MeasureError(f"{run}: no dr_<pk-pk uA>.dat files")
+    return sorted(points)
+
+
+def dr():
+    levels, figures = [], []
+    for level, figure in thd_points(folder()):
+        levels.append(level * 1e-6 / (2 * math.sqrt(2)))
+        figures.append(figure)
+        show(f"thd{level}_pct", figure)
     noise = measure.log_values(folder() / "run.log").get("in_rms_ua", [math.nan])[-1] * 1e-6
     if not noise > 0:
         raise measure.MeasureError("run.log gives no positive in_rms_ua")
@@ -96,7 +106,44 @@ def dr():
     show("dr_db", 20 * math.log10(level / noise))
 
 
-STEPS = {"residual": residual, "loop": loop, "thd": thd, "eye": eye, "dr": dr}
+def recovery():
+    time, (value, control) = measure.named_traces(folder() / "recovery.dat", ("vdiff", "vctl"))
+    settle, peak, final = measure.settling(time, value, stimulus.RECOVERY_START, stimulus.RECOVERY_BAND, stimulus.RECOVERY_TAIL)
+    show("settle_us", settle * 1e6)
+    show("peak_mv", peak * 1e3)
+    show("final_mv", final * 1e3)
+    show("vctl_end_v", control[-1])
+
+
+def overload():
+    time, (value, control) = measure.named_traces(folder() / "overload.dat", ("vdiff", "vctl"))
+    bits = measure.prbs7() * stimulus.EYE_PATTERNS
+    opening, delay = measure.eye_opening(time, value, bits, stimulus.EYE_UNIT, stimulus.EYE_START, skip=127)
+    show("eye_mv", opening * 1e3)
+    show("eye_delay_ps", delay * 1e12)
+
+    judged = time >= stimulus.EYE_START + 127 * stimulus.EYE_UNIT
+    show("swing_mv", (value[judged].max() - value[judged].min()) * 1e3)
+
+    # the last whole pattern, whose mean is what the integrator sees
+    end = stimulus.EYE_START + len(bits) * stimulus.EYE_UNIT
+    begin = end - 127 * stimulus.EYE_UNIT
+    show("final_mv", measure.window_mean(time, value, begin, end) * 1e3)
+    show("vctl_end_v", measure.window_mean(time, control, begin, end))
+    show("vctl_low_v", control.min())
+    show("vctl_high_v", control.max())
+    show("in_range", int(measure.in_range(control, supply())))
+
+
+STEPS = {
+    "residual": residual,
+    "loop":     loop,
+    "thd":      thd,
+    "eye":      eye,
+    "dr":       dr,
+    "recovery": recovery,
+    "overload": overload,
+}
 
 
 def main(argv):

@@ -33,6 +33,20 @@ def test_bad_file_fails(name):
         measure.real_trace(CASES / name)
 
 
+def test_named_traces_known_columns(tmp_path):
+    path = tmp_path / "two.dat"
+    path.write_text(" time vdiff vctl\n 0 0.1 1.2\n 1e-9 0.2 1.3\n 2e-9 0.3 1.4\n")
+    time, (value, control) = measure.named_traces(path, ("vdiff", "vctl"))
+    assert time[2] == 2e-9 and value[1] == 0.2 and control[0] == 1.2
+
+
+def test_named_traces_refuses_other_names(tmp_path):
+    path = tmp_path / "swapped.dat"
+    path.write_text(" time vctl vdiff\n 0 1.2 0.1\n 1e-9 1.3 0.2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.named_traces(path, ("vdiff", "vctl"))
+
+
 def test_real_reader_refuses_complex():
     with pytest.raises(measure.MeasureError):
         measure.real_trace(CASES / "complex_short.dat")
@@ -195,6 +209,53 @@ def test_loop_without_high_pass_fails():
     frequency = np.logspace(2, 9, 100)
     with pytest.raises(measure.MeasureError):
         measure.loop_figures(frequency, np.full(100, 1400.0 + 0j))
+
+
+def step_response(size, final=0.002, tau=10e-6, start=1e-6, stop=300e-6, step=20e-9):
+    time = np.arange(0, stop + step / 2, step)
+    value = np.where(time > start, final + size * np.exp(-(time - start) / tau), final - size)
+    return time, value
+
+
+def test_settling_known_answer():
+    time, value = step_response(0.6)
+    settle, peak, final = measure.settling(time, value, 1e-6, 0.01, 50e-6)
+    assert settle == pytest.approx(10e-6 * math.log(60), rel=1e-3)
+    assert peak == pytest.approx(0.6, rel=5e-3)
+    assert final == pytest.approx(0.002, abs=1e-9)
+
+
+def test_settling_keeps_sign_of_excursion():
+    time, value = step_response(-0.6, final=-0.003)
+    settle, peak, final = measure.settling(time, value, 1e-6, 0.01, 50e-6)
+    assert settle == pytest.approx(10e-6 * math.log(60), rel=1e-3)
+    assert peak == pytest.approx(-0.6, rel=5e-3)
+    assert final == pytest.approx(-0.003, abs=1e-9)
+
+
+def test_settling_inside_band_is_zero():
+    time, value = step_response(0.005)
+    assert measure.settling(time, value, 1e-6, 0.01, 50e-6)[0] == 0.0
+
+
+def test_settling_record_too_short():
+    time, value = step_response(0.6, tau=100e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.settling(time, value, 1e-6, 0.01, 50e-6)
+
+
+def test_window_mean_of_square_wave():
+    time = np.linspace(0, 4e-9, 4001)
+    value = np.where(time % 2e-9 < 1e-9, 1.0, -0.5)
+    assert measure.window_mean(time, value, 0.0, 4e-9) == pytest.approx(0.25, abs=2e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(time, value, 1e-9, 5e-9)
+
+
+def test_in_range():
+    assert measure.in_range([0.2, 1.2, 1.6], 1.8)
+    assert not measure.in_range([0.2, 1.7], 1.8)
+    assert not measure.in_range([0.1, 1.2], 1.8)
 
 
 # ---------------------------------------------------------------- operating point

@@ -124,6 +124,81 @@ def test_dr_step_without_noise_fails(run, capsys):
     assert post.main(["dr"]) == 1
 
 
+# ---------------------------------------------------------------- recovery and overload
+
+def write_named(path, time, *columns):
+    rows = zip(time, *columns)
+    path.write_text(" time vdiff vctl\n" + "".join(" " + " ".join(f"{x:.9e}" for x in row) + "\n" for row in rows))
+
+
+def test_recovery_step(run, capsys):
+    time = np.arange(0, 300e-6, 20e-9)
+    after = time > stimulus.RECOVERY_START
+    value = np.where(after, -0.001 + 0.6 * np.exp(-(time - stimulus.RECOVERY_START) / 20e-6), 0.0)
+    control = np.where(after, 1.25, 0.84)
+    write_named(run / "recovery.dat", time, value, control)
+    assert post.main(["recovery"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["settle_us"] == pytest.approx(20 * math.log(60), rel=1e-3)
+    assert found["peak_mv"] == pytest.approx(600, rel=5e-3)
+    assert found["final_mv"] == pytest.approx(-1.0, abs=0.01)
+    assert found["vctl_end_v"] == 1.25
+
+
+def test_recovery_step_missing_file(run, capsys):
+    assert post.main(["recovery"]) == 1
+    assert "no such file" in capsys.readouterr().out
+
+
+def test_recovery_step_garbled_file(run, capsys):
+    shutil.copy(CASES / "garbled.dat", run / "recovery.dat")
+    assert post.main(["recovery"]) == 1
+
+
+def test_recovery_step_unsettled(run, capsys):
+    time = np.arange(0, 300e-6, 20e-9)
+    value = 0.6 * np.exp(-time / 200e-6)
+    write_named(run / "recovery.dat", time, value, np.full(len(time), 1.0))
+    assert post.main(["recovery"]) == 1
+    assert "settles" in capsys.readouterr().out
+
+
+def overload_wave(low_vctl=1.24):
+    bits = measure.prbs7() * stimulus.EYE_PATTERNS
+    time = np.arange(0, stimulus.EYE_START + (len(bits) + 4) * stimulus.EYE_UNIT, 10e-12)
+    index = np.clip(np.floor((time - stimulus.EYE_START - 400e-12) / stimulus.EYE_UNIT).astype(int), 0, len(bits) - 1)
+    value = np.where(np.array(bits)[index] == 1, 0.6, -0.5)
+    control = np.where(time > 100e-9, low_vctl, 1.26)
+    return time, value, control
+
+
+def test_overload_step(run, capsys):
+    write_named(run / "overload.dat", *overload_wave())
+    assert post.main(["overload"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["eye_mv"] == pytest.approx(1100, rel=1e-6)
+    assert found["swing_mv"] == pytest.approx(1100, rel=1e-6)
+    assert found["final_mv"] == pytest.approx(1000 * (64 * 0.6 - 63 * 0.5) / 127, abs=0.5)
+    assert found["vctl_end_v"] == pytest.approx(1.24)
+    assert found["vctl_low_v"] == 1.24 and found["vctl_high_v"] == 1.26
+    assert found["in_range"] == 1
+
+
+def test_overload_step_sink_railed(run, capsys):
+    write_named(run / "overload.dat", *overload_wave(low_vctl=0.1))
+    assert post.main(["overload"]) == 0
+    assert figures(capsys.readouterr().out)["in_range"] == 0
+
+
+def test_overload_step_garbled_file(run, capsys):
+    time, value, control = overload_wave()
+    write_named(run / "overload.dat", time, value, control)
+    text = (run / "overload.dat").read_text().splitlines()
+    text[500] = text[500][:20]
+    (run / "overload.dat").write_text("\n".join(text))
+    assert post.main(["overload"]) == 1
+
+
 @pytest.mark.parametrize("order", [("0.8", "-250.0"), ("-250.0", "0.8")])
 def test_residual_any_unsettled_point_voids(run, capsys, order):
     (run / "run.log").write_text("".join(f"residual_mv = {residual}\nvctl = 0.9\n" for residual in order))
