@@ -14,7 +14,7 @@ SIMFLAGS  := $(if $(JOBS),-j $(JOBS))
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build check test signoff blocks offset-zero crossings layout extracted
+.PHONY: all build check test signoff blocks offset-zero recovery overload plots crossings layout extracted
 
 # ---------------------------------------------------------------- main job
 all: build extracted
@@ -30,9 +30,9 @@ $(PYTHONENV): requirements.txt
 	cp requirements.txt $@
 
 # ---------------------------------------------------------------- generated files
-build: $(PYTHONENV) benches/prbs7.inc
+build: $(PYTHONENV) benches/prbs7.inc benches/overload.inc
 
-benches/prbs7.inc: scripts/stimulus.py scripts/measure.py | $(PYTHONENV)
+benches/prbs7.inc benches/overload.inc &: scripts/stimulus.py scripts/measure.py | $(PYTHONENV)
 	python3 scripts/stimulus.py
 
 # ---------------------------------------------------------------- drawn core
@@ -79,6 +79,19 @@ blocks: build extracted
 # ---------------------------------------------------------------- offset at zero photocurrent, outside CI
 offset-zero: build extracted
 	signoff sim signoff/camtia.toml offset --corner $(CORNERS) --at iavg=0 --out build/signoff/offset-zero $(SIMFLAGS)
+
+# ---------------------------------------------------------------- DC loop step and overload, outside CI
+recovery: build extracted
+	signoff sim signoff/camtia.toml recovery --corner $(CORNERS) --out build/signoff/recovery $(SIMFLAGS)
+
+overload: build extracted
+	signoff sim signoff/camtia.toml overload --corner $(CORNERS) --out build/signoff/overload $(SIMFLAGS)
+
+# ---------------------------------------------------------------- datasheet plots
+# The curves come from the last signoff run of camtia.toml (make check), which
+# this target does not start.
+plots: $(PYTHONENV)
+	python3 scripts/plots.py build/signoff/camtia
 
 # ---------------------------------------------------------------- crossings, outside CI
 crossings: build extracted

@@ -108,7 +108,7 @@ The project needs the tools below on PATH, with the SKY130 PDK (sky130A) under
 | signoff | sign-off of every row over corners and mismatch, DRC, LVS and extraction |
 | ngspice 45 | every bench |
 | Magic and Netgen | the layout script, and signoff's DRC, LVS and extraction |
-| Python 3.11 with NumPy | the post scripts of the benches |
+| Python 3.11 with NumPy and Matplotlib | the post scripts of the benches and the datasheet plots |
 | pytest | tests of the measurement code |
 | KLayout's Python module ($PYTHON_EXE) | the layout picture only |
 
@@ -137,6 +137,9 @@ root, which CI runs first.
 |---|---|
 | `make blocks` | the block benches at the five corners on the extracted core, and the device tables (frontend_op, noise_parts) on the schematic |
 | `make offset-zero` | the offset bench at zero photocurrent, 30 samples at each corner |
+| `make recovery` | the DC loop after a 0 to 500 uA photocurrent step, at the five corners |
+| `make overload` | the eye and the DC loop under PRBS7 of 1 mA pk-pk on 500 uA, at the five corners |
+| `make plots` | the plots of doc/ (transimpedance, noise, eye, THD) from the run of camtia.toml that `make check` leaves in build/signoff/camtia |
 | `make crossings` | block, channel and offset benches at the crossing corners, rewriting doc/crossings_figures.rst |
 | `make layout`, `make extracted` | the GDS of the frontend, and its extracted netlist with joined fingers |
 
@@ -147,7 +150,7 @@ root, which CI runs first.
 | cells | one subcircuit a block, and the top level |
 | layout | the Magic script of the drawn frontend |
 | benches | channel benches (one a figure), block benches and the crossing configuration, plain ngspice decks |
-| scripts | post scripts that measure THD, eye, loop margin and dynamic range, the stimulus generator, the crossing table, the finger join, the well check and the layout picture |
+| scripts | post scripts that measure THD, eye, loop margin, dynamic range, loop recovery and overload, the stimulus generator, the crossing table, the finger join, the well check, the layout picture and the datasheet plots |
 | tests | pytest tests of the measurement code, test inputs in tests/cases, planted faults in tests/faults |
 | signoff | sign-off configurations, the locked limits and the pending list |
-| doc | design review, operating point, crossings, layout picture and design notes |
+| doc | design review, operating point, crossings, layout picture, datasheet plots and design notes |
