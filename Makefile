@@ -9,13 +9,15 @@ BLOCKS    := frontend_ac postamp_ac buffer_ac dcloop_ac bias_start supply
 DEVICES   := frontend_op noise_parts
 CORNERS   := tt,ss_cold,ss_hot,ff_cold,ff_hot
 CROSSINGS := ss_cold_lowrc,ff_hot_highrc,ff_hot_lowvdd,sf,fs
+RECORDS   := build/records
+FIT       := $(RECORDS)/fit/spec/model/tt
 JOBS      :=
 SIMFLAGS  := $(if $(JOBS),-j $(JOBS))
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all build check test signoff blocks offset-zero recovery overload plots crossings layout extracted \
-        model-fit eye-model linearity-model
+        model-fit model-corners eye-model linearity-model
 
 # ---------------------------------------------------------------- main job
 all: build extracted
@@ -94,9 +96,10 @@ overload: build extracted
 
 # ---------------------------------------------------------------- datasheet plots
 # The curves come from the last signoff run of camtia.toml (make check), which
-# this target does not start.
-plots: $(PYTHONENV)
-	python3 scripts/plots.py build/signoff/camtia
+# this target does not start, and from the two model records.
+plots: eye-model linearity-model
+	python3 scripts/plots.py build/signoff/camtia --model-eye $(RECORDS)/eye-model/eye_clean.dat \
+	  --model-thd $(RECORDS)/linearity-model/thd.dat
 
 # ---------------------------------------------------------------- crossings, outside CI
 crossings: build extracted
@@ -110,11 +113,13 @@ crossings: build extracted
 	cp build/signoff/crossings/figures.rst doc/crossings_figures.rst
 
 # ---------------------------------------------------------------- records on the model, outside CI
-RECORDS := build/records
-FIT     := $(RECORDS)/fit/spec/model/tt
 
 model-fit: build extracted
 	signoff sim signoff/camtia.toml model --corner tt --out $(RECORDS)/fit
+
+# the model bench at every corner, as a record; its rows are judged at tt only
+model-corners: build extracted
+	signoff sim signoff/camtia.toml model --corner $(CORNERS) --out $(RECORDS)/model-corners $(SIMFLAGS)
 
 eye-model: model-fit
 	python3 scripts/records.py eye $(FIT) $(RECORDS)/eye-model

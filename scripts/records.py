@@ -115,6 +115,7 @@ def linearity(fit_folder, out):
         figures[f"thd{level}_pct"] = measure.thd_percent(time, value, stimulus.THD_FREQUENCY)
     if len(levels) < 2:
         raise RecordError(f"{out}: fewer than two thd_<level>.dat files")
+    (out / "thd.dat").write_text("ipp_ua thd_pct\n" + "".join(f"{level} {figures[f'thd{level}_pct']:.6g}\n" for level in levels))
     rms = [level * 1e-6 / (2 * math.sqrt(2)) for level in levels]
     crossing = measure.crossing(rms, [figures[f"thd{level}_pct"] for level in levels], THD_LIMIT_PCT)
     if crossing is None:
