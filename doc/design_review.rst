@@ -35,8 +35,8 @@ what will cover it.
      - The node table printed by frontend_ac and postamp_ac (``make blocks``, run
        in CI) at every corner, and the transimpedance, thd and function rows
        at ss_cold in ``signoff run``. M1 keeps 0.123 V of margin and the
-       first-stage tails 0.063 V at ss_cold. The crossing run at ss_cold is
-       not yet made and is listed in signoff/pending.
+       first-stage tails 0.063 V at ss_cold. The crossing corners, with
+       ss_cold_lowrc among them, are recorded in doc/crossings.rst.
    * - R2
      - M5 carries no DC current, so its noise enters as 4kT R5 gm4^2. With
        gm4 R5 near 18, M5 alone gives 1.4 uA rms against the 1.2 uA limit.
@@ -174,9 +174,14 @@ was changed.
      - The first-order active-inductor formulas miss the outs pole by up to
        40% in this kit.
      - minor
-     - Peaking and bandwidth come from simulation, and the model is to take
-       the inductor from a measured impedance.
-     - Not yet covered: the model bench is listed in signoff/pending.
+     - Peaking and bandwidth come from simulation, and the model takes the
+       load from the impedance measured at outs (M4 with M5, with M1's drain
+       and the post-amplifier input across it), fitted as (R + sL)/(1 + s
+       tau) in parallel with C.
+     - The model bench and its rows model_bandwidth and model_agreement at
+       tt (R 234 ohm, L 1.9 nH, tau 37 ps, C 329 fF, and a model bandwidth
+       within 0.7% of the channel's). The fitted zero lies above the pole
+       at tt, so the load is not inductive in the band there.
    * - R14
      - The post-amplifier gain spread 2.1 times over the corners, leaving
        1.19 dB of transimpedance margin at ff_hot.

@@ -45,14 +45,15 @@ logic bench, OpenROAD flow or logic fault applies.
 
 The table below is copied from build/signoff/camtia/spec/table.md of the run
 `signoff run signoff/camtia.toml` (signoff 1.6c, ngspice 45) that `make check`
-made in `.ci/run` on a clean clone of tree e064c7c on 2026-12-21 (4 min 17 s
-in all). Every channel bench of that run simulated
-the extracted frontend (the drawn core, with Magic's capacitances) together
-with the other four blocks as schematics. signoff's own table marks each of
-these rows "met on the schematic" (a tool row in signoff/pending), so the
-column Netlist says which netlist the frontend was.
+made in `.ci/run` on a clean clone of tree 7031aa8 on 2026-12-21 (6 min 43 s
+in all). Every channel bench of that run simulated the extracted frontend (the
+drawn core, with Magic's capacitances) together with the other four blocks as
+schematics, and the model rows come from the Verilog-A model fitted to those
+netlists. signoff's own table marks each row "met on the schematic" (a tool
+row in signoff/pending), so the column Netlist says where each figure comes
+from.
 
-| Row | Limit | Worst | Unit | Where | Netlist of the frontend | Status |
+| Row | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
 | transimpedance at 1 MHz | at least 60 | 64.43 | dBohm | ss_cold | extracted | met |
 | -3 dB bandwidth | at least 700 | 1165 | MHz | ff_hot | extracted | met |
@@ -66,19 +67,31 @@ column Netlist says which netlist the frontend was.
 | bias start-up after the ramp | at most 10 | 1.13 | us | ss_cold | extracted | met |
 | eye opening at tt | at least 35 | 97.7 | mV | tt | extracted | met |
 | eye opening, every corner | at least 25 | 83.2 | mV | ss_cold | extracted | met |
-| model bandwidth | at least 700 | | MHz | | | not measured, no model yet |
-| model agreement | at most 10 | | % | | | not measured, no model yet |
+| model bandwidth | at least 700 | 1367 | MHz | tt | model | met |
+| model bandwidth against the channel's | at most 10 | 0.66 | % | tt | model and extracted | met |
 | bandwidth (stretch) | at least 900 | 1165 | MHz | ff_hot | extracted | met |
 | dynamic range (stretch) | at least 36 | 37.1 | dB | ss_cold | extracted | met |
 
-That run ended in SIGNOFF OPEN, with the planted start-up fault caught. The
+That run ended in SIGNOFF PASS, with the planted start-up fault and the
+post-amplifier fault that moves the model's bandwidth both caught. The
 drawn frontend has its own configuration, signoff/frontend.toml, whose run of
 the same tree ended in SIGNOFF PASS: DRC clean in Magic's full rules and the
 KLayout deck, LVS matched, and the frontend bandwidth row (at least 1000 MHz)
 met with 1298 MHz worst, at ff_hot, on Magic's extracted netlist. The items
 still open, with their reasons, are listed in signoff/pending, which CI prints
 after every run. The crossing corners are recorded in doc/crossings.rst and the
-operating point in doc/operating_point.rst.
+operating point in doc/operating_point.rst. The datasheet, doc/datasheet.rst,
+gives every characteristic with its least, typical and worst figure, and the
+DC loop's step recovery, overload, supply rejection, output common mode,
+layout and model.
+
+The Verilog-A model model/camtia.va (OpenVAF, compiled by `make build`) holds
+the input pole pair, the active-inductor load as a fitted R, L and pole with
+the node capacitance, the post-amplifier and buffer with their poles, the DC
+loop's high-pass, a compression curve and the input noise. The bench model
+fits it to the block benches at its corner on the same netlists and compares
+its bandwidth with the channel's. Records too long for CI run on it: `make
+eye-model` and `make linearity-model`.
 
 ## 3. Drawn core
 
@@ -108,7 +121,8 @@ The project needs the tools below on PATH, with the SKY130 PDK (sky130A) under
 | signoff | sign-off of every row over corners and mismatch, DRC, LVS and extraction |
 | ngspice 45 | every bench |
 | Magic and Netgen | the layout script, and signoff's DRC, LVS and extraction |
-| Python 3.11 with NumPy and Matplotlib | the post scripts of the benches and the datasheet plots |
+| OpenVAF | compiles the Verilog-A model (model/camtia.va) for ngspice |
+| Python 3.11 with NumPy and Matplotlib | the post scripts of the benches, the model's fits and the datasheet plots |
 | pytest | tests of the measurement code |
 | KLayout's Python module ($PYTHON_EXE) | the layout picture only |
 
@@ -139,7 +153,11 @@ root, which CI runs first.
 | `make offset-zero` | the offset bench at zero photocurrent, 30 samples at each corner |
 | `make recovery` | the DC loop after a 0 to 500 uA photocurrent step, at the five corners |
 | `make overload` | the eye and the DC loop under PRBS7 of 1 mA pk-pk on 500 uA, at the five corners |
-| `make plots` | the plots of doc/ (transimpedance, noise, eye, THD) from the run of camtia.toml that `make check` leaves in build/signoff/camtia |
+| `make model-fit` | the model bench at tt, leaving the fitted card in build/records/fit |
+| `make model-corners` | the model bench at the five corners |
+| `make eye-model` | the PRBS7 eye on the model at tt, without and with its input noise as a seeded PWL |
+| `make linearity-model` | THD against input amplitude on the model at tt, to the 3% point |
+| `make plots` | the plots of doc/ (transimpedance, noise, eye, THD) from the run of camtia.toml that `make check` leaves in build/signoff/camtia, with the two model records |
 | `make crossings` | block, channel and offset benches at the crossing corners, rewriting doc/crossings_figures.rst |
 | `make layout`, `make extracted` | the GDS of the frontend, and its extracted netlist with joined fingers |
 
@@ -148,9 +166,10 @@ root, which CI runs first.
 | Folder | Contents |
 |---|---|
 | cells | one subcircuit a block, and the top level |
+| model | the Verilog-A model of the channel |
 | layout | the Magic script of the drawn frontend |
 | benches | channel benches (one a figure), block benches and the crossing configuration, plain ngspice decks |
-| scripts | post scripts that measure THD, eye, loop margin, dynamic range, loop recovery and overload, the stimulus generator, the crossing table, the finger join, the well check, the layout picture and the datasheet plots |
+| scripts | post scripts that measure THD, eye, loop margin, dynamic range, loop recovery and overload, the stimulus generator, the crossing table, the finger join, the well check, the layout picture, the datasheet plots, and the model's fits and records |
 | tests | pytest tests of the measurement code, test inputs in tests/cases, planted faults in tests/faults |
 | signoff | sign-off configurations, the locked limits and the pending list |
-| doc | design review, operating point, crossings, layout picture, datasheet plots and design notes |
+| doc | datasheet with its plots, design review, operating point, crossings, layout picture and design notes |
