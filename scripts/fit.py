@@ -1,13 +1,6 @@
 # ------------------------------------------------------------------------------
 # fit.py  model parameters from measured responses
 # ------------------------------------------------------------------------------
-"""Fits that turn block bench curves into the parameters of model/camtia.va.
-
-Every fit takes arrays as read by measure.py and raises FitError when the
-data cannot give a trustworthy figure, so the model bench fails instead of
-printing a guess.
-"""
-
 import math
 
 import numpy as np

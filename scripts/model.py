@@ -123,8 +123,8 @@ def need(figures, deck, *names):
 
 # ---------------------------------------------------------------- fit
 
-def parameters(folder, logs, vdd):
-    fe, pa, bf, dc = (folder / name for name in BLOCK_DECKS[:4])
+def parameters(folder, logs):
+    fe, pa, bf = (folder / name for name in BLOCK_DECKS[:3])
     p = {}
 
     # Load first, then the input pole pair from the transfer over the fitted
@@ -140,16 +140,16 @@ def parameters(folder, logs, vdd):
     p["r_in"] = r_in
 
     # frontend static curve, normalized to its own slope
-    names, data = measure.read_table(fe / "frontend_dc.dat")
-    slope, p["k2_in"], p["k3_in"] = fit.polynomial_curve(data[:, 0], data[:, 1])
+    _, data = measure.read_table(fe / "frontend_dc.dat")
+    _, p["k2_in"], p["k3_in"] = fit.polynomial_curve(data[:, 0], data[:, 1])
 
     # post-amplifier and its output limit
     f_pa, h_pa = measure.complex_trace(pa / "postamp_gain.dat")
     p["a_pa"], p["f0_pa"], p["q_pa"] = fit.pole_pair(f_pa, h_pa, WINDOW * fit.bandwidth(f_pa, h_pa))
-    names, data = measure.read_table(pa / "postamp_dc.dat")
+    _, data = measure.read_table(pa / "postamp_dc.dat")
     if data.shape[1] != 3:
         raise ModelError("postamp_dc.dat: expected the sweep, the pin voltage and the output")
-    slope, p["v_sat"] = fit.limit_curve(data[:, 1], data[:, 2])
+    _, p["v_sat"] = fit.limit_curve(data[:, 1], data[:, 2])
 
     # buffer into 150 fF
     f_bf, h_bf = measure.complex_trace(bf / "buffer_gain.dat")
@@ -216,7 +216,7 @@ def main():
     try:
         logs, cells = {}, bench_cells()
         for name in BLOCK_DECKS:
-            place, logs[name] = run(name, flatten(ROOT / "benches" / f"{name}.sp", cells), folder, [header, netlist])
+            _, logs[name] = run(name, flatten(ROOT / "benches" / f"{name}.sp", cells), folder, [header, netlist])
 
         # the transistor channel at this corner
         channel = values(logs["ac"], "ac")
@@ -225,7 +225,7 @@ def main():
         if fault:
             raise ModelError(f"ac: {fault}")
 
-        p = parameters(folder, logs, vdd)
+        p = parameters(folder, logs)
         (folder / "model_ac").mkdir(exist_ok=True)
         (folder / "model_ac" / "camtia_fit.inc").write_text(card(p, corner))
         place, log = run("model_ac", MODEL_DECK.read_text().splitlines()[1:], folder, [])
