@@ -13,7 +13,7 @@
 xmd     ib    ib    vss   vss   sky130_fd_pr__nfet_01v8 w=80   l=0.5  nf=16  ad=11.2  as=12.7  pd=84.48  ps=95.04
 
 * ---------------------------------------------------------------- first stage
-* tail, 1.35 mA at tt
+* tail, 13.5 times the reference, 1.24 mA at tt (its Vds is below the diode's)
 xmt1    s1    ib    vss   vss   sky130_fd_pr__nfet_01v8 w=1080 l=0.5  nf=216 ad=151.2 as=152.7 pd=1140   ps=1151
 * Input pair in isolated p-wells (deep n-well) with the body on the source.
 * It sets the post-amplifier's noise, so it carries most of the current and

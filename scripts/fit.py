@@ -126,8 +126,7 @@ def load_impedance(frequency, resistance, inductance, pole, capacitance):
 
 # ---------------------------------------------------------------- static curves
 
-def polynomial_curve(x, y):
-    """(slope, k2, k3) of y = slope (x + k2 x^2 + k3 x^3) through the origin."""
+def _curve(x, y):
     x, y = np.asarray(x, float), np.asarray(y, float)
     if x.shape != y.shape or len(x) < 5:
         raise FitError("a static curve needs five or more points of equal shape")
@@ -135,6 +134,12 @@ def polynomial_curve(x, y):
         raise FitError("the curve holds nan or inf")
     if not (x.min() < 0 < x.max()):
         raise FitError("the curve must span both signs of its input")
+    return x, y
+
+
+def polynomial_curve(x, y):
+    """(slope, k2, k3) of y = slope (x + k2 x^2 + k3 x^3) through the origin."""
+    x, y = _curve(x, y)
     center = np.interp(0.0, x, y)
     c1, c2, c3 = _solve([x, x ** 2, x ** 3], y - center, np.ones_like(x)).real
     if c1 == 0:
@@ -148,13 +153,7 @@ def limit_curve(x, y, steps=400):
     The slope is taken at the origin; the limit is scanned from half to twice
     the largest output, on a grid of fixed size.
     """
-    x, y = np.asarray(x, float), np.asarray(y, float)
-    if x.shape != y.shape or len(x) < 5:
-        raise FitError("a static curve needs five or more points of equal shape")
-    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise FitError("the curve holds nan or inf")
-    if not (x.min() < 0 < x.max()):
-        raise FitError("the curve must span both signs of its input")
+    x, y = _curve(x, y)
     order = np.argsort(abs(x))
     near = order[:3]
     slope = np.polyfit(x[near], y[near], 1)[0]

@@ -95,11 +95,23 @@ def run(name, body, folder, includes):
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (place / "run.log").write_text(log)
-    bad = [line.strip() for line in log.splitlines() if ERRORS.search(line)]
-    if done.returncode != 0 or bad:
-        raise ModelError(f"{name}: ngspice {'exit ' + str(done.returncode) if done.returncode else ''} "
-                         f"{bad[0] if bad else ''} (see {place / 'run.log'})")
+    fault = problem(log, done.returncode)
+    if fault:
+        raise ModelError(f"{name}: {fault} (see {place / 'run.log'})")
     return place, log
+
+
+def problem(log, returncode):
+    """Why a run's results are worthless, or '' when they stand."""
+    if returncode != 0:
+        return f"ngspice exit {returncode}"
+    bad = [line.strip() for line in log.splitlines() if ERRORS.search(line)]
+    if bad:
+        return f"ngspice: {bad[0]}"
+    # a fit on the transient fallback's unsettled bias would look valid
+    if "transient op finished" in log.lower():
+        return "the operating point converged only by the transient fallback"
+    return ""
 
 
 def values(log, name):
@@ -164,7 +176,9 @@ def parameters(folder, logs):
     p["e_pa"] = vn_nv * 1e-9
 
     # DC loop: crossover of transimpedance, sink gm and integrator unity gain
-    fu, gm_ms = need(values(logs["dcloop_ac"], "dcloop_ac"), "dcloop_ac", "fu_hz", "gm_sink_ms")
+    fu, gm_ms, sink_ua = need(values(logs["dcloop_ac"], "dcloop_ac"), "dcloop_ac", "fu_hz", "gm_sink_ms", "i_sink_ua")
+    if abs(sink_ua / 500 - 1) > 0.01:
+        raise ModelError(f"dcloop_ac: the sink carries {sink_ua:.4g} uA, not 500 uA, so its operating point did not settle")
     zt_dc = abs(p["a_in"] * p["r_load"] * p["a_pa"] * p["a_buf"])
     p["f_hp"] = zt_dc * gm_ms * 1e-3 * fu
     return p

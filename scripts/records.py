@@ -23,6 +23,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import measure  # noqa: E402
+import model  # noqa: E402
 import stimulus  # noqa: E402
 
 OSDI = ROOT / "build" / "camtia.osdi"
@@ -82,9 +83,9 @@ def simulate(deck, folder):
                           env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
     log = done.stdout + done.stderr
     (folder / f"{deck}.log").write_text(log)
-    bad = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal")) or "too small" in line]
-    if done.returncode != 0 or bad:
-        raise RecordError(f"{deck}: ngspice failed ({(bad or ['exit ' + str(done.returncode)])[0].strip()}); see {folder}")
+    fault = model.problem(log, done.returncode)
+    if fault:
+        raise RecordError(f"{deck}: {fault}; see {folder}")
 
 
 def eye(fit_folder, out):

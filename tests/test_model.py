@@ -96,3 +96,17 @@ def test_equations_follow_input_pole_pair():
     wide = parameters(f0_in=10e6, q_in=2.0)
     ratio = model.equations(wide, [10e6])[0] / model.equations(parameters(), [10e6])[0]
     assert abs(ratio) == pytest.approx(2.0, rel=0.02)
+
+
+def test_clean_log_has_no_problem():
+    assert model.problem("bw_mhz = 1367\n", 0) == ""
+
+
+@pytest.mark.parametrize("log, code", [
+    ("Error: unknown subckt\n", 0),
+    ("meas ac bw when zdb=zlow fall=1 failed!\n", 0),
+    ("Transient op finished successfully\n", 0),
+    ("bw_mhz = 1367\n", 1),
+])
+def test_problem_found(log, code):
+    assert model.problem(log, code) != ""
