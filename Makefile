@@ -42,24 +42,25 @@ build/camtia.osdi: model/camtia.va
 benches/prbs7.inc benches/overload.inc &: scripts/stimulus.py scripts/measure.py | $(PYTHONENV)
 	python3 scripts/stimulus.py
 
-# ---------------------------------------------------------------- drawn core
+# ---------------------------------------------------------------- drawn blocks
 # Magic goes on after an error in the script, so the GDS is removed first and
-# must exist again afterwards.
+# must exist again afterwards. Each block draws in a folder of its own.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := frontend
 
-layout: build/layout/frontend.gds
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/frontend.gds: layout/frontend.tcl
-	rm -rf build/layout && mkdir -p build
-	$(MAGIC) layout/frontend.tcl </dev/null >build/magic.log 2>&1 || (cat build/magic.log; exit 1)
-	@test -s $@ || (cat build/magic.log; echo "layout: $@ was not written"; exit 1)
+build/layout/%.gds: layout/%.tcl layout/devices.tcl
+	rm -rf build/layout/$* $@ && mkdir -p build/layout
+	$(MAGIC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1 || (cat build/layout/$*.log; exit 1)
+	@test -s $@ || (cat build/layout/$*.log; echo "layout: $@ was not written"; exit 1)
 
-# the extracted netlist with each transistor's fingers joined, for camtia.toml
-extracted: build/extracted/frontend_merged.spice
+# the extracted netlists with each transistor's fingers joined, for camtia.toml
+extracted: $(DRAWN:%=build/extracted/%_merged.spice)
 
-build/extracted/frontend_merged.spice: build/layout/frontend.gds scripts/fingers.py | $(PYTHONENV)
-	signoff extract signoff/frontend.toml frontend
-	python3 scripts/fingers.py build/extracted/frontend.spice $@
+build/extracted/%_merged.spice: build/layout/%.gds scripts/fingers.py | $(PYTHONENV)
+	signoff extract signoff/$*.toml $*
+	python3 scripts/fingers.py build/extracted/$*.spice $@
 
 doc/layout.png: build/layout/frontend.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
@@ -75,7 +76,9 @@ signoff: build extracted
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
-	python3 scripts/wells.py build/signoff/frontend/netlists/frontend.spice
+	@for block in $(DRAWN); do \
+	  python3 scripts/wells.py build/signoff/$$block/netlists/$$block.spice || exit 1; \
+	done
 
 # ---------------------------------------------------------------- block benches, outside CI
 # The device tables probe schematic instances, which extraction renumbers.
