@@ -6,7 +6,7 @@ PYTHONENV := $(VENV)/requirements.txt
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL   := ac noise thd eye power loop startup
 BLOCKS    := frontend_ac postamp_ac buffer_ac dcloop_ac bias_start supply
-DEVICES   := frontend_op noise_parts
+DEVICES   := frontend_op buffer_op noise_parts
 CORNERS   := tt,ss_cold,ss_hot,ff_cold,ff_hot
 CROSSINGS := ss_cold_lowrc,ff_hot_highrc,ff_hot_lowvdd,sf,fs
 RECORDS   := build/records
@@ -46,7 +46,7 @@ benches/prbs7.inc benches/overload.inc &: scripts/stimulus.py scripts/measure.py
 # Magic goes on after an error in the script, so the GDS is removed first and
 # must exist again afterwards. Each block draws in a folder of its own.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := frontend
+DRAWN := frontend buffer
 
 layout: $(DRAWN:%=build/layout/%.gds)
 

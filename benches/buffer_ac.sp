@@ -3,6 +3,8 @@ buffer_ac  source-follower buffer gain, bandwidth and bias
 * buffer_ac.sp  source-follower buffer gain, bandwidth and bias
 * ------------------------------------------------------------------------------
 .include ../cells/buffer.spice
+* Runs on the extracted buffer, whose devices are renumbered, so it probes
+* nodes and sources only; buffer_op holds the device table.
 
 * ---------------------------------------------------------------- supplies and bias
 * Input common mode is the post-amplifier output, vdd less 0.40 V at its
@@ -30,9 +32,8 @@ op
 * node table
 let v_incm      = (v(inp) + v(inn))/2
 let v_outcm     = (v(outp) + v(outn))/2
-let sink_margin = v(outp) - @m.xdut.xmsa.msky130_fd_pr__nfet_01v8[vdsat]
 let i_ma        = -i(vdd)*1000
-print v_incm v_outcm sink_margin i_ma
+print v_incm v_outcm i_ma
 
 * gain and bandwidth into 150 fF
 ac dec 40 1e6 5e10

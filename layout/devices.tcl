@@ -99,3 +99,27 @@ proc via3_at {x y} {
   paint_u metal4 [expr {$x - $e}] [expr {$y - $e}] [expr {$x + $e}] [expr {$y + $e}]
   contact via3 $x $y [u $::via2]
 }
+
+# ---------------------------------------------------------------- via arrays
+# A via area of n cuts along y, one cut wide, at x from y1 up; the GDS writer
+# fills the area with cuts, so the counts are read back from the GDS.
+proc via1_column {x y1 n} {
+  set h [expr {[u $::via] / 2}]
+  set y2 [expr {$y1 + [u [expr {0.32 * $n - 0.04}]]}]
+  paint_u metal1 [expr {$x - $h - [u 0.03]}] $y1 [expr {$x + $h + [u 0.03]}] $y2
+  paint_u metal2 [expr {$x - $h - [u 0.03]}] $y1 [expr {$x + $h + [u 0.03]}] $y2
+  paint_u via1 [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+  return $y2
+}
+
+# via2 or via3 area of nx by ny cuts centred at x y, with the 0.07 um border
+# that the upper metal's enclosure needs
+proc via_block {layer x y nx ny} {
+  set hx [expr {[u [expr {0.4 * $nx - 0.06}]] / 2}]
+  set hy [expr {[u [expr {0.4 * $ny - 0.06}]] / 2}]
+  switch $layer {
+    via2 { paint_u metal2 [expr {$x - $hx - [u 0.045]}] [expr {$y - $hy}] [expr {$x + $hx + [u 0.045]}] [expr {$y + $hy}] }
+    via3 { paint_u metal4 [expr {$x - $hx - [u 0.03]}] [expr {$y - $hy - [u 0.03]}] [expr {$x + $hx + [u 0.03]}] [expr {$y + $hy + [u 0.03]}] }
+  }
+  paint_u $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+}

@@ -59,11 +59,14 @@ BLOCKS = (
         ("bw_mhz", "bandwidth", "MHz", 0),
         ("peaking_db", "peaking", "dB", 2),
     )),
-    ("blocks", "buffer_ac", "Buffer", (
-        ("sink_margin", "sink margin", "V", 3),
+    ("blocks", "buffer_ac", "Buffer, drawn", (
         ("v_outcm", "output common mode", "V", 3),
         ("gain_db", "gain", "dB", 2),
         ("bw_mhz", "bandwidth", "MHz", 0),
+    )),
+    ("devices", "buffer_op", "Buffer devices, schematic", (
+        ("sink_margin", "sink margin", "V", 3),
+        ("strip_fol_ma", "follower inner strip current", "mA", 3),
     )),
     ("blocks", "dcloop_ac", "DC cancellation loop", (
         ("i_stand_ua", "standing sink current", "uA", 0),

@@ -37,6 +37,8 @@ def test_table_places_each_corner_in_its_column(capsys):
     text = capsys.readouterr().out
     assert row(text, "start-up time") == ["1.25", "2.50"]
     assert row(text, "booster source margin") == ["0.050", "0.100"]
+    assert row(text, "sink margin") == ["1.250", "2.500"]
+    assert row(text, "follower inner strip current") == ["0.375", "0.420"]
     assert row(text, "THD") == ["1.50", "3.00"]
     assert row(text, "bandwidth")[:2] == ["1000", "1500"]
     assert row(text, "booster loop gain at 300 MHz") == ["1.10", "2.20"]
