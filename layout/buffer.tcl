@@ -14,10 +14,11 @@ set sink     {nfet 5.0 0.5  15}
 set diode    {nfet 5.0 0.5  2}
 
 # ---------------------------------------------------------------- currents
-# Per side 1.5 mA at tt, 1.53 mA at ff_hot (buffer_ac i_ma / 2); each half
-# carries half of it.  Per-strip figures are at ff_hot.
-#   follower strips: 0.19 mA end, 0.38 mA inner   3 via1 cuts each, 0.87 mA
-#   sink strips:     0.05 mA end, 0.10 mA inner   2 via1 cuts each, 0.58 mA
+# A follower and its sink carry 1.45 mA at tt and 1.48 mA at ff_hot
+# (buffer_op), 1.8 mA with ib 20% high; each half carries half of it.  An
+# inner strip carries two fingers, an end strip one.  Figures with ib high:
+#   follower strips: 0.22 mA end, 0.44 mA inner   3 via1 cuts each, 0.87 mA
+#   sink strips:     0.06 mA end, 0.12 mA inner   2 via1 cuts each, 0.58 mA
 set follower_cuts 3
 set sink_cuts     2
 set diode_cuts    2
@@ -29,6 +30,7 @@ set midgap  5.0
 set margin  1.5
 set track   0.5
 set rail    1.0
+set band    1.6
 set pitch   1.0
 set cross   0.6
 
@@ -37,8 +39,9 @@ source layout/devices.tcl
 # ---------------------------------------------------------------- one half
 # Via columns on every strip, drains on the odd strips and sources on the
 # even ones, each set under a metal2 strap at the top or bottom of the
-# strips.  Gate pads get metal1 bars, joined at the outer edge when the
-# generator staggers them.  Returns the half's geometry, absolute.
+# strips.  Gate pads get metal1 bars, joined at the edge on side (-1 left,
+# 1 right) when the generator staggers them.  Returns the half's geometry,
+# absolute.
 proc half {cell x0 y0 drain cuts side} {
   set contacts [rects $cell viali]
   set low [lindex [lsort -integer [lmap r $contacts {lindex $r 1}]] 0]
@@ -146,7 +149,9 @@ foreach {row cell y left right drain} $rows {
   foreach name [list $left $right] side {-1 1} {
     set x [expr {$side * $xs}]
     place $cell $x $y
-    set g($row,$side) [half $cell $x $y $drain $cuts $side]
+    # follower gates leave towards the middle, sink gates outwards
+    set gate [expr {$kind eq "f" ? -$side : $side}]
+    set g($row,$side) [half $cell $x $y $drain $cuts $gate]
     lappend centres $name $x $y
   }
   set dummycell [expr {$kind eq "f" ? $fdummy : $sdummy}]
@@ -174,29 +179,23 @@ foreach pair {{fa fb} {sa sb}} {
 }
 
 # ---------------------------------------------------------------- side tracks
-# metal3, both sides, from the devices outward:
-#   inner, outer  input crossings (gate lines only, no DC)
-#   ib            0.1 mA into the diode
-#   vss           3.1 mA   1.0 um, 6.8 mA
-#   vdd           3.06 mA  1.0 um, 6.8 mA
-set edge [expr {max($outer(1), $outer(2)) + [u $margin]}]
-set x [expr {$edge + [u $track] / 2}]
-foreach net {inner outer ib} {
-  set tx($net) $x
-  set x [expr {$x + [u $pitch]}]
-}
-set x [expr {$x - [u $pitch] + [u $track] / 2 + [u [expr {$pitch - $track}]] + [u $rail] / 2}]
-set tx(vss) $x
-set tx(vdd) [expr {$x + [u $rail] + [u [expr {$pitch - $track}]]}]
+# metal3, both sides, from the devices outward; currents with ib 20% high:
+#   ib    0.12 mA into the diode    0.5 um
+#   vss   3.7 mA                    1.0 um, 6.8 mA
+#   vdd   3.6 mA                    1.0 um, 6.8 mA
+set tx(ib)  [expr {max($outer(1), $outer(2)) + [u $margin] + [u $track] / 2}]
+set tx(vss) [expr {$tx(ib) + [u $track] / 2 + [u [expr {$pitch - $track}]] + [u $rail] / 2}]
+set tx(vdd) [expr {$tx(vss) + [u $rail] + [u [expr {$pitch - $track}]]}]
 
 proc vtrack {x y1 y2 wide} {
   paint_u metal3 [expr {$x - [u $wide] / 2}] [expr {min($y1, $y2) - [u 0.3]}] [expr {$x + [u $wide] / 2}] [expr {max($y1, $y2) + [u 0.3]}]
 }
 
 # ---------------------------------------------------------------- vdd
-# Follower drains, 1.53 mA a row at ff_hot.  Each row's strap runs on metal2
-# (0.82 um, 2.3 mA, held 0.1 um off the gate line's via2 pads) to both rails and lands on each through 2 x 2 via2
-# cuts (1.92 mA), so either side alone can carry the row.
+# Follower drains, 1.8 mA a row with ib high.  Each row's strap runs on
+# metal2 (0.82 um, 2.3 mA, held 0.1 um off the gate line's via2 pads) to both
+# rails and lands on each through 2 x 2 via2 cuts (1.92 mA), so the rail that
+# holds the port can carry the row alone.
 foreach row {1 4} {
   lassign [dict get $g($row,-1) drain] lo hi
   if {$row == 1} { set hi [expr {$hi - [u 0.1]}] } else { set lo [expr {$lo + [u 0.1]}] }
@@ -208,9 +207,10 @@ foreach side {-1 1} { vtrack [expr {$side * $tx(vdd)}] $vddy(1) $vddy(4) $rail }
 
 # ---------------------------------------------------------------- vss
 # Sink sources face the middle gap: one metal2 plate over both sink rows'
-# source straps carries 3.06 mA at ff_hot and leaves through a 1.0 um band
-# (2.8 mA) to each rail, 2 x 2 via2 cuts a side (1.92 mA).  Guard rings and
-# dummies carry no current; each row's ring line reaches both rails.
+# source straps carries 3.6 mA with ib high and leaves through a 1.6 um band
+# (4.5 mA) to each rail, 2 x 4 via2 cuts a side (3.84 mA), so the rail that
+# holds the port can carry it alone.  Guard rings and dummies carry no
+# current; each row's ring line reaches both rails.
 lassign [dict get $g(2,-1) source] s2lo s2hi
 lassign [dict get $g(3,-1) source] s3lo s3hi
 set px1 [dict get $g(2,-1) sx1]
@@ -218,8 +218,8 @@ set px2 [dict get $g(2,1) sx2]
 # held 0.2 um inside the straps, for the 0.28 um spacing of wide metal2 to
 # the ib pads at the sinks' outer edges
 paint_u metal2 [expr {$px1 + [u 0.2]}] $s3lo [expr {$px2 - [u 0.2]}] $s2hi
-paint_u metal2 [expr {-$tx(vss)}] [expr {-[u $rail] / 2}] $tx(vss) [expr {[u $rail] / 2}]
-foreach side {-1 1} { via_block via2 [expr {$side * $tx(vss)}] 0 2 2 }
+paint_u metal2 [expr {-$tx(vss)}] [expr {-[u $band] / 2}] $tx(vss) [expr {[u $band] / 2}]
+foreach side {-1 1} { via_block via2 [expr {$side * $tx(vss)}] 0 2 4 }
 
 set ry [dict get $g(2,-1) ring]
 ring_line $ry [expr {-$outer(2)}] $outer(2)
@@ -245,7 +245,7 @@ foreach side {-1 1} { vtrack [expr {$side * $tx(vss)}] $vsshi $vsslo $rail }
 
 # ---------------------------------------------------------------- outp, outn
 # Each follower half feeds the sink half below or above it through one
-# metal2 plate (2.2 um, 6.2 mA for 0.77 mA).  The two plates of a net sit on
+# metal2 plate (2.2 um, 6.2 mA for 0.9 mA).  The two plates of a net sit on
 # a diagonal and join over the middle gap: metal3 down from the upper plate,
 # metal4 across, metal3 down to the lower plate.  outn is outp mirrored, with
 # its crossing 2 x cross lower, so both nets have the same length of wire.
@@ -279,14 +279,15 @@ foreach net {outp outn} sign {1 -1} {
 }
 
 # ---------------------------------------------------------------- inp, inn
-# Gate lines leave each follower half at its outer edge on metal2 and cross
-# the same way, on the side tracks and over the middle gap at 3 x cross.
+# Gate lines leave each follower half at its inner edge on metal2 and cross
+# the same way between the columns, over the middle gap at 3 x cross.  No DC.
+set xin [expr {$xs - [u 3.76]}]
 foreach net {inp inn} sign {1 -1} {
   set yx [expr {$sign * 3 * [u $cross]}]
   set upper $g(1,[expr {-$sign}])
   set lower $g(4,$sign)
-  set xa [expr {-$sign * $tx(inner)}]
-  set xb [expr {$sign * $tx(outer)}]
+  set xa [expr {-$sign * $xin}]
+  set xb [expr {$sign * ($xin + [u $pitch])}]
   set ya [lindex [dict get $upper gates] 0]
   set yb [lindex [dict get $lower gates] end]
   foreach f [list $upper $lower] y [list $ya $yb] t [list $xa $xb] {
