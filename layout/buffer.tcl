@@ -95,7 +95,6 @@ proc half {cell x0 y0 drain cuts side} {
 
 # shorted dummy: one metal1 plate over fingers, gate pads and guard ring
 proc dummy {cell x0 y0} {
-  lassign [extent $cell] ex1 ey1 ex2 ey2
   set contacts [rects $cell viali]
   set low [lindex [lsort -integer [lmap r $contacts {lindex $r 1}]] 0]
   set top [lindex [lsort -integer [lmap r $contacts {lindex $r 3}]] end]
@@ -103,7 +102,7 @@ proc dummy {cell x0 y0} {
   paint_u metal1 [expr {$x0 + $ringx}] [expr {$y0 + $low - 6}] [expr {$x0 - $ringx}] [expr {$y0 + $top + 6}]
 }
 
-# guard-ring line of a row on metal1, from track to track
+# guard-ring line of a row on metal1
 proc ring_line {y x1 x2} {
   paint_u metal1 $x1 [expr {$y - [u 0.115]}] $x2 [expr {$y + [u 0.115]}]
 }
@@ -280,8 +279,9 @@ foreach net {outp outn} sign {1 -1} {
 
 # ---------------------------------------------------------------- inp, inn
 # Gate lines leave each follower half at its inner edge on metal2 and cross
-# the same way between the columns, over the middle gap at 3 x cross.  No DC.
-set xin [expr {$xs - [u 3.76]}]
+# the same way on tracks 4 and 5 um off the middle, over the middle gap at
+# 3 x cross.  No DC.
+set xin [u 4.0]
 foreach net {inp inn} sign {1 -1} {
   set yx [expr {$sign * 3 * [u $cross]}]
   set upper $g(1,[expr {-$sign}])
@@ -307,7 +307,6 @@ foreach net {inp inn} sign {1 -1} {
 # One metal1 bar over the gates of both halves of a sink row, taken out at
 # both outer edges to the ib tracks; the diode's gate and drain join on its
 # strap, 0.1 mA through 2 via1 cuts a strip.
-set iblo 0
 foreach row {2 3} {
   set y [lindex [dict get $g($row,-1) gates] 0]
   paint_u metal1 [dict get $g($row,-1) edge] [expr {$y - [u 0.115]}] [dict get $g($row,1) edge] [expr {$y + [u 0.115]}]
