@@ -13,12 +13,10 @@ buffer_op  buffer device table and strip currents
 vdd     vdd   0     {vdd}
 vcm     cm    0     {vicm}
 ibf     vdd   ibbf  {100u*ib_scale}
-einp    inp   cm    cm 0  0
-einn    inn   cm    cm 0  0
+vinp    inp   cm    0
+vinn    inn   cm    0
 
 xdut    vdd   0     inp   inn   outp  outn  ibbf  buffer
-cl1     outp  0     150f
-cl2     outn  0     150f
 
 .control
 optran 1 1 1 1u 1m 0
