@@ -24,6 +24,9 @@ let m3_margin = v(in) - @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 let i_m4_ua   = @m.xdut.xm4.msky130_fd_pr__nfet_01v8[id]*1e6
 let i_m4r_ua  = @m.xdut.xm4r.msky130_fd_pr__nfet_01v8[id]*1e6
 let i_m2_ua   = @m.xdut.xm2.msky130_fd_pr__nfet_01v8[id]*1e6
+let i_m1_ua   = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[id]*1e6
+let i_m3_ua   = @m.xdut.xm3.msky130_fd_pr__nfet_01v8[id]*1e6
+let i_m3r_ua  = @m.xdut.xm3r.msky130_fd_pr__nfet_01v8[id]*1e6
 let i_vdd_ma  = -i(vdd)*1e3
 let gm1       = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm]
 let gmb1      = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gmbs]
@@ -50,7 +53,7 @@ let c_m1_ff   = (@m.xdut.xm1.msky130_fd_pr__nfet_01v8[css] + @m.xdut.xm1.msky130
 let c_m3_ff   = (@m.xdut.xm3.msky130_fd_pr__nfet_01v8[cdd] + @m.xdut.xm3.msky130_fd_pr__nfet_01v8[capbd])*1e15
 let c_in_ff   = c_m2_ff + c_m1_ff + c_m3_ff + 10
 print v_in v_inr v_outs v_outr v_g1 v_g1r v_g4 m1_margin m1r_margin m3_margin
-print i_m4_ua i_m4r_ua i_m2_ua i_mb_ua i_vdd_ma gm4_ms gmid4 r5_ohm gm4_r5
+print i_m1_ua i_m3_ua i_m3r_ua i_m4_ua i_m4r_ua i_m2_ua i_mb_ua i_vdd_ma gm4_ms gmid4 r5_ohm gm4_r5
 print a_boost r1_ohm mb_drop mb_margin v_vbp i_bp_ua vdsat_mb c_g1_ff
 print c_in_ff c_m2_ff c_m1_ff c_m3_ff
 

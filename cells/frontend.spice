@@ -15,7 +15,7 @@ XM2    g1   in   vss  vss  sky130_fd_pr__nfet_01v8 L=0.5  W=220 nf=44 ad=31.9  a
 * keeps the mirror within 7.5% at the 0.12 V left to it at ss_cold.
 XMB    g1   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1    W=360 nf=72 ad=52.2  as=53.65 pd=380.9 ps=391.5
 * booster load, gm2 R1 of 1.16 to 1.29 over the corners
-XR1    g1   c1   vss       sky130_fd_pr__res_high_po w=1.41 l=0.7
+XR1    g1   c1   vss       sky130_fd_pr__res_high_po w=2.82 l=2.58
 * DC block for R1, bottom plate on vdd, corner 120 to 160 MHz; two plates
 * because the MIM generator stops at 30 um a side
 XC1a   c1   vdd            sky130_fd_pr__cap_mim_m3_1 w=30 l=21.6
@@ -29,19 +29,19 @@ XM4    vdd  g4   outs outs sky130_fd_pr__nfet_01v8 L=1    W=80  nf=16 ad=11.6  a
 * Triode gate resistor, about 150 ohm with vb5 at vss. It is wider than gm4 R5
 * of 1.5 would ask, because M1's drain adds to outs and the channel peaks at
 * ss_cold with a 16 um M5.
-XM5    g4   vb5  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=20  nf=5  ad=3.48  as=3.48  pd=25.74 ps=25.74
+XM5    g4   vb5  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=20  nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
 
 * ---------------------------------------------------------------- replica RGC
 * same devices as the signal side
 XM1r   outr g1r  inr  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=90  nf=18 ad=13.05 as=14.5  pd=95.22 ps=105.8
 XM2r   g1r  inr  vss  vss  sky130_fd_pr__nfet_01v8 L=0.5  W=220 nf=44 ad=31.9  as=33.35 pd=232.8 ps=243.3
 XMBr   g1r  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1    W=360 nf=72 ad=52.2  as=53.65 pd=380.9 ps=391.5
-XR1r   g1r  c1r  vss       sky130_fd_pr__res_high_po w=1.41 l=0.7
+XR1r   g1r  c1r  vss       sky130_fd_pr__res_high_po w=2.82 l=2.58
 XC1ar  c1r  vdd            sky130_fd_pr__cap_mim_m3_1 w=30 l=21.6
 XC1br  c1r  vdd            sky130_fd_pr__cap_mim_m3_1 w=30 l=21.6
 XM3r   inr  vb3  vss  vss  sky130_fd_pr__nfet_01v8 L=1    W=32  nf=16 ad=4.64  as=5.22  pd=36.64 ps=41.22
 XM4r   vdd  g4r  outr outr sky130_fd_pr__nfet_01v8 L=1    W=80  nf=16 ad=11.6  as=13.05 pd=84.64 ps=95.22
-XM5r   g4r  vb5  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=20  nf=5  ad=3.48  as=3.48  pd=25.74 ps=25.74
+XM5r   g4r  vb5  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=20  nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
 * dummy photodiode, 200 fF, bottom plate on vdd like the photodiode's cathode
 XCpd   inr  vdd            sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 

@@ -99,3 +99,24 @@ proc via3_at {x y} {
   paint_u metal4 [expr {$x - $e}] [expr {$y - $e}] [expr {$x + $e}] [expr {$y + $e}]
   contact via3 $x $y [u $::via2]
 }
+
+# ---------------------------------------------------------------- via arrays
+# Via area of nx by ny cuts centred at x y (internal units), with the metal
+# enclosures of the single vias above.  Magic cuts the area into nx by ny
+# cuts when the GDS is written: via1 0.28 um for one cut and 0.32 um more for
+# each further cut, via2 and via3 0.34 um and 0.40 um.
+proc via_array {layer x y nx ny} {
+  switch $layer {
+    via1 { set first 0.28; set step 0.32; set below metal1; set above metal2; set ex 0.03;  set ey 0.0 }
+    via2 { set first 0.34; set step 0.40; set below metal2; set above metal3; set ex 0.045; set ey 0.0 }
+    via3 { set first 0.34; set step 0.40; set below metal3; set above metal4; set ex 0.03;  set ey 0.03 }
+  }
+  set hx [expr {[u [expr {$first + $step * ($nx - 1)}]] / 2}]
+  set hy [expr {[u [expr {$first + $step * ($ny - 1)}]] / 2}]
+  set mx [expr {$hx + [u $ex]}]
+  set my [expr {$hy + [u $ey]}]
+  foreach metal [list $below $above] {
+    paint_u $metal [expr {$x - $mx}] [expr {$y - $my}] [expr {$x + $mx}] [expr {$y + $my}]
+  }
+  paint_u $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+}

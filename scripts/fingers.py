@@ -24,13 +24,17 @@ class FingerError(Exception):
     """Raised when the extracted netlist cannot be read."""
 
 
+# scale suffixes that Magic writes on large values (ps=1.0798k)
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
 def parameters(words, line):
     found = {}
     for word in words:
-        match = re.fullmatch(r"(\w+)=([-+.\deE]+)", word)
+        match = re.fullmatch(r"(\w+)=([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg]?)", word, re.IGNORECASE)
         if not match:
             raise FingerError(f"cannot read '{word}' in '{line[:70]}'")
-        found[match[1].lower()] = float(match[2])
+        found[match[1].lower()] = float(match[2]) * SCALE[match[3].lower()]
     for name in ("w", "l", "ad", "as", "pd", "ps"):
         if name not in found:
             raise FingerError(f"no {name} in '{line[:70]}'")

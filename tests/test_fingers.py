@@ -40,6 +40,13 @@ def test_unlike_lengths_stay_apart():
     assert [device[-1] for device in devices(text)] == ["nf=3", "nf=1"]
 
 
+def test_scale_suffixes_are_read():
+    text, *_ = fingers.merge(".subckt a d s\n"
+                             "X0 d g s b sky130_fd_pr__pfet_01v8 ad=0.5 pd=5 as=1.5k ps=1.25k w=5 l=1\n"
+                             "X1 d g s b sky130_fd_pr__pfet_01v8 ad=0.5 pd=5 as=0.5 ps=5 w=5 l=1\n.ends\n")
+    assert devices(text)[0][6:10] == ["ad=1", "as=1500.5", "pd=10", "ps=1255"]
+
+
 @pytest.mark.parametrize("text, message", [
     (".subckt a d s\nX0 d g s b sky130_fd_pr__nfet_01v8 ad=x pd=1 as=1 ps=1 w=1 l=1\n.ends\n", "cannot read"),
     (".subckt a d s\nX0 d g s b sky130_fd_pr__nfet_01v8 pd=1 as=1 ps=1 w=1 l=1\n.ends\n", "no ad"),
