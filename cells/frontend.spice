@@ -14,7 +14,9 @@ XM2    g1   in   vss  vss  sky130_fd_pr__nfet_01v8 L=0.5  W=220 nf=44 ad=31.9  a
 * Booster current source, 24 times the bias block's vbp diode. L of 1 um
 * keeps the mirror within 7.5% at the 0.12 V left to it at ss_cold.
 XMB    g1   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1    W=360 nf=72 ad=52.2  as=53.65 pd=380.9 ps=391.5
-* booster load, gm2 R1 of 1.16 to 1.29 over the corners
+* Booster load, gm2 R1 of 1.18 to 1.29 over the corners. Drawn as two
+* parallel 1.41 um strips of 2.58 um (the halves of the common-centroid row),
+* 442 ohm at tt like the single 1.41 x 0.7 um strip it replaces.
 XR1    g1   c1   vss       sky130_fd_pr__res_high_po w=2.82 l=2.58
 * DC block for R1, bottom plate on vdd, corner 120 to 160 MHz; two plates
 * because the MIM generator stops at 30 um a side
@@ -26,9 +28,9 @@ XM3    in   vb3  vss  vss  sky130_fd_pr__nfet_01v8 L=1    W=32  nf=16 ad=4.64  a
 * outs. L of 1 um has a lower threshold than 0.5 um in this kit, which keeps
 * outs up at ss_cold with gm4 near 4.3 mS.
 XM4    vdd  g4   outs outs sky130_fd_pr__nfet_01v8 L=1    W=80  nf=16 ad=11.6  as=13.05 pd=84.64 ps=95.22
-* Triode gate resistor, about 150 ohm with vb5 at vss. It is wider than gm4 R5
+* Triode gate resistor, about 145 ohm with vb5 at vss. It is wider than gm4 R5
 * of 1.5 would ask, because M1's drain adds to outs and the channel peaks at
-* ss_cold with a 16 um M5.
+* ss_cold with a 16 um M5. Four fingers, so that it splits into equal halves.
 XM5    g4   vb5  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=20  nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
 
 * ---------------------------------------------------------------- replica RGC
