@@ -28,11 +28,13 @@
 # mcon 0.36 mA, via1 0.29 mA, via2 and via3 0.48 mA a cut.
 #
 #   path                               current   drawn             load
+#   strip mcon, M1 and M4 inner strip  64 uA     14 cuts            1%
+#   strip mcon, M3 inner strip         50 uA     5 cuts             3%
 #   strip via1, M1 inner strip         57 uA     1 cut             20%
 #   strip via1, M4 inner strip         64 uA     1 cut             22%
 #   strip via1, M3 inner strip         50 uA     1 cut             17%
 #   strip via1, XMB and M2             8 uA      1 cut              3%
-#   half line met2 (outs, in, vdd)     258 uA    0.3 um            31%
+#   half line met2 (outs, in)          258 uA    0.3 um            31%
 #   half line to trunk via2            258 uA    2 cuts            27%
 #   trunk met3 (outs, in, g1)          515 uA    0.4 um            19%
 #   supply line met2, M4 half (vdd)    258 uA    0.4 um            23%
@@ -40,7 +42,11 @@
 #   vdd rail met3, one side            0.70 mA   1.0 um            10%
 #   vss rail met3, one side            0.58 mA   1.0 um             9%
 #   vss strap met2 (R1 ring line)      0.58 mA   0.4 um            52%
+#   vss strap to rail via2             0.58 mA   2 cuts            60%
 #   vdd strap met2 (M5 supply line)    0.70 mA   0.4 um            63%
+#   vdd strap to rail via2             0.70 mA   2 cuts            73%
+#   vdd strap met4 (under C1)          0.70 mA   0.8 um            13%
+#   vdd strap to rail via3             0.70 mA   4 cuts            36%
 set wline   0.3
 set wsupply 0.4
 set wtrunk  0.4
