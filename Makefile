@@ -46,7 +46,7 @@ benches/prbs7.inc benches/overload.inc &: scripts/stimulus.py scripts/measure.py
 # Magic goes on after an error in the script, so the GDS is removed first and
 # must exist again afterwards. Each block draws in a folder of its own.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := frontend
+DRAWN := frontend postamp
 
 layout: $(DRAWN:%=build/layout/%.gds)
 

@@ -26,9 +26,11 @@ xm1b    d1b   inn   s1    s1    sky130_fd_pr__nfet_01v8 w=240  l=0.15 nf=48  ad=
 * lowering adds to the tail headroom.
 xmc1a   o1n   vdd   d1a   vss   sky130_fd_pr__nfet_01v8 w=60   l=0.15 nf=12  ad=8.4   as=9.9   pd=63.36  ps=73.96
 xmc1b   o1p   vdd   d1b   vss   sky130_fd_pr__nfet_01v8 w=60   l=0.15 nf=12  ad=8.4   as=9.9   pd=63.36  ps=73.96
-* loads, 520 ohm, as high as the second pair's tail headroom allows
-xrl1a   vdd   o1n   vss         sky130_fd_pr__res_high_po w=2.85 l=3.3
-xrl1b   vdd   o1p   vss         sky130_fd_pr__res_high_po w=2.85 l=3.3
+* Loads, 515 ohm, as high as the second pair's tail headroom allows. Each is
+* drawn as two 1.41 um strips side by side (A B B A), written as one resistor
+* of their summed width, which LVS merges to.
+xrl1a   vdd   o1n   vss         sky130_fd_pr__res_high_po w=2.82 l=3.3
+xrl1b   vdd   o1p   vss         sky130_fd_pr__res_high_po w=2.82 l=3.3
 
 * ---------------------------------------------------------------- second stage
 * split tails, 0.75 mA each
@@ -41,14 +43,8 @@ xm2b    outn  o1p   s2b   vss   sky130_fd_pr__nfet_01v8 w=44   l=0.15 nf=8   ad=
 xrs2    s2a   s2b   vss         sky130_fd_pr__res_high_po w=5.73 l=2.5
 * source peaking, 0.34 pF
 xcs2    s2a   s2b               sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-* loads, 490 ohm, 0.37 V drop for the follower headroom
-xrl2a   vdd   outp  vss         sky130_fd_pr__res_high_po w=2.85 l=3.07
-xrl2b   vdd   outn  vss         sky130_fd_pr__res_high_po w=2.85 l=3.07
-
-* ---------------------------------------------------------------- wire loads (estimated)
-cw_o1n  o1n   vss   5f
-cw_o1p  o1p   vss   5f
-cw_outp outp  vss   10f
-cw_outn outn  vss   10f
+* loads, 490 ohm, 0.37 V drop for the follower headroom, drawn as the first
+xrl2a   vdd   outp  vss         sky130_fd_pr__res_high_po w=2.82 l=3.07
+xrl2b   vdd   outn  vss         sky130_fd_pr__res_high_po w=2.82 l=3.07
 
 .ends

@@ -99,3 +99,48 @@ proc via3_at {x y} {
   paint_u metal4 [expr {$x - $e}] [expr {$y - $e}] [expr {$x + $e}] [expr {$y + $e}]
   contact via3 $x $y [u $::via2]
 }
+
+# ---------------------------------------------------------------- via arrays
+# n cuts in a line along axis x or y, centred at x y, with the metal
+# enclosure of via1_at, via2_at and via3_at.  Each area is sized for exactly
+# n cuts of the kit's pitch (via1 0.32 um, via2 and via3 0.40 um), and the
+# GDS writer cuts it into them.
+proc via_line {x y long short axis} {
+  set a [expr {$long / 2}]
+  set b [expr {$short / 2}]
+  if {$axis eq "x"} { return [list [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]] }
+  return [list [expr {$x - $b}] [expr {$y - $a}] [expr {$x + $b}] [expr {$y + $a}]]
+}
+proc via1_array {x y n axis} {
+  lassign [via_line $x $y [u [expr {0.32 * $n - 0.06}]] [u $::via] $axis] x1 y1 x2 y2
+  set e [u 0.03]
+  paint_u metal1 [expr {$x1 - $e}] $y1 [expr {$x2 + $e}] $y2
+  paint_u metal2 [expr {$x1 - $e}] $y1 [expr {$x2 + $e}] $y2
+  paint_u via1 $x1 $y1 $x2 $y2
+}
+proc via2_array {x y n axis} {
+  lassign [via_line $x $y [u [expr {0.40 * $n - 0.06}]] [u $::via2] $axis] x1 y1 x2 y2
+  set e [u 0.045]
+  paint_u metal2 [expr {$x1 - $e}] $y1 [expr {$x2 + $e}] $y2
+  paint_u via2 $x1 $y1 $x2 $y2
+}
+proc via3_array {x y n axis} {
+  lassign [via_line $x $y [u [expr {0.40 * $n - 0.06}]] [u $::via2] $axis] x1 y1 x2 y2
+  set e [u 0.03]
+  paint_u metal4 [expr {$x1 - $e}] [expr {$y1 - $e}] [expr {$x2 + $e}] [expr {$y2 + $e}]
+  paint_u via3 $x1 $y1 $x2 $y2
+}
+
+# a poly resistor cell of nx strips side by side in one guard ring
+proc makestrips {w l nx} {
+  set type sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+  set p [sky130::${type}_defaults]
+  dict set p w $w
+  dict set p l $l
+  dict set p nx $nx
+  dict set p viagb 100
+  set cell [magic::gencell_makecell sky130::$type {*}$p]
+  load $cell
+  save $cell
+  return $cell
+}
