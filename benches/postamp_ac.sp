@@ -2,6 +2,8 @@ postamp_ac  post-amplifier gain, bandwidth, noise and bias
 * ------------------------------------------------------------------------------
 * postamp_ac.sp  post-amplifier gain, bandwidth, noise and bias
 * ------------------------------------------------------------------------------
+* Node voltages only, so the deck runs on the extracted block as well;
+* postamp_op holds the device table.
 .include ../cells/postamp.spice
 .include ../cells/buffer.spice
 .include ../cells/bias.spice
@@ -42,17 +44,14 @@ op
 * node table
 let v_inp        = v(inp)
 let v_src1       = v(xdut.s1)
-let tail_margin  = v(xdut.s1) - @m.xdut.xmt1.msky130_fd_pr__nfet_01v8[vdsat]
 let v_drain1     = v(xdut.d1a)
 let v_o1cm       = (v(xdut.o1p) + v(xdut.o1n))/2
 let v_src2       = v(xdut.s2a)
-let tail2_margin = v(xdut.s2a) - @m.xdut.xmt2a.msky130_fd_pr__nfet_01v8[vdsat]
 let v_ocm        = (v(pap) + v(pan))/2
 let v_outcm      = (v(outp) + v(outn))/2
 let i_ma         = -i(vdd)*1000
 let i_buf_ma     = -i(vddb)*1000
-let i_ib_ua      = @m.xdut.xmd.msky130_fd_pr__nfet_01v8[id]*1e6
-print v_inp v_src1 tail_margin v_drain1 v_o1cm v_src2 tail2_margin v_ocm v_outcm i_ma i_buf_ma i_ib_ua
+print v_inp v_src1 v_drain1 v_o1cm v_src2 v_ocm v_outcm i_ma i_buf_ma
 
 * gain from the source, from the pins, and of the first stage alone
 ac dec 40 1e6 2e10

@@ -122,7 +122,7 @@ proc line {row net y h x1 x2} {
 }
 
 # centre height of band k over the strips: 0.55 um below their top, 0.9 um apart
-proc level {stop k} { return [expr {$stop - [u 0.55] - $k * [u 0.9]}] }
+proc level {stop k} { return [expr {round($stop - [u 0.55] - $k * [u 0.9])}] }
 
 # ---------------------------------------------------------------- transistor part
 # Drain strips (odd) and source strips (even) take via1 at the height of
@@ -344,19 +344,19 @@ set y [expr {$y1 + $ey1 - [u $rowgap]}]
 # second pair
 lassign [extent [part m2a]] ex1 ey1 ex2 ey2
 set y2a [expr {$y - $ey2}]
-set slots(r2a) [mos_row r2a {D m2a A m2a B m2b B m2b A m2a D m2a} $y2a {outp 0 outn 1 s2a 2 s2b 3} {o1n top o1p bottom}]
+set slots(r2a) [mos_row r2a {D m2a A m2a B m2b B m2b A m2a D m2a} $y2a {s2a 0 outn 1 outp 3 s2b 4} {o1n top o1p bottom}]
 set y [expr {$y2a + $ey1 - [u $rowgap]}]
 
 # cascodes
 lassign [extent [part mc1a]] ex1 ey1 ex2 ey2
 set y2b [expr {$y - $ey2}]
-set slots(r2b) [mos_row r2b {D mc1a A mc1a B mc1b B mc1b A mc1a D mc1a} $y2b {o1n 0 o1p 1 d1a 2 d1b 3} {vdd top}]
+set slots(r2b) [mos_row r2b {D mc1a A mc1a B mc1b B mc1b A mc1a D mc1a} $y2b {o1n 0.5 d1a 1.5 d1b 2.5 o1p 3.5} {vdd top}]
 set y [expr {$y2b + $ey1 - [u $rowgap]}]
 
 # first pair in one isolated p-well, body on s1
 lassign [extent [part m1a]] ex1 ey1 ex2 ey2
 set y3 [expr {$y - [u [expr {$wellmargin + $wellgap}]] - $ey2}]
-set slots(r3) [mos_row r3 {D m1a A m1a B m1b B m1b A m1a D m1a} $y3 {d1a 0 d1b 1 s1 2} {inp top inn bottom}]
+set slots(r3) [mos_row r3 {D m1a A m1a B m1b B m1b A m1a D m1a} $y3 {d1b 0.5 s1 1.5 d1a 2.5} {inp top inn bottom}]
 set m [u $wellmargin]
 set gx1 [expr {[lindex $slots(r3) 0 4] - $m}]
 set gx2 [expr {[lindex $slots(r3) end 5] + $m}]
@@ -469,6 +469,21 @@ vertical s2b   $xs2b     1 {rs r5a} [list [expr {$cy + $sy1}]]
 vertical ib    $xmd      1 {r4a r4b r5a r5b}
 
 # ---------------------------------------------------------------- metal3 lines
+# The two lines of each signal pair in a row are drawn over the same span,
+# so that both sides carry the same wiring.
+foreach {a b} {o1n o1p outp outn inp inn d1a d1b} {
+  foreach row {r1 r2a r2b r3} {
+    set ka [array names lines [list $row $a *]]
+    set kb [array names lines [list $row $b *]]
+    if {[llength $ka] != 1 || [llength $kb] != 1} continue
+    set ka [lindex $ka 0]
+    set kb [lindex $kb 0]
+    lassign $lines($ka) a1 a2
+    lassign $lines($kb) b1 b2
+    set lines($ka) [list [expr {min($a1, $b1)}] [expr {max($a2, $b2)}]]
+    set lines($kb) $lines($ka)
+  }
+}
 foreach key [array names lines] {
   lassign $key row net y h
   lassign $lines($key) x1 x2

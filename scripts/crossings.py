@@ -51,9 +51,11 @@ BLOCKS = (
         ("f0_ghz", "input section f0", "GHz", 2),
         ("q", "input section Q", "", 2),
     )),
-    ("blocks", "postamp_ac", "Post-amplifier", (
+    ("devices", "postamp_op", "Post-amplifier devices, schematic", (
         ("tail_margin", "first tail margin", "V", 3),
         ("tail2_margin", "second tail margin", "V", 3),
+    )),
+    ("blocks", "postamp_ac", "Post-amplifier", (
         ("v_ocm", "output common mode", "V", 3),
         ("gain_db", "gain", "dB", 2),
         ("bw_mhz", "bandwidth", "MHz", 0),

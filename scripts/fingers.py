@@ -18,6 +18,8 @@ import sys
 from pathlib import Path
 
 MOS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
+# Magic writes large junction perimeters with a scale letter (ps=2.85266k)
+SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class FingerError(Exception):
@@ -27,10 +29,10 @@ class FingerError(Exception):
 def parameters(words, line):
     found = {}
     for word in words:
-        match = re.fullmatch(r"(\w+)=([-+.\deE]+)", word)
+        match = re.fullmatch(r"(\w+)=([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf]?)", word, re.I)
         if not match:
             raise FingerError(f"cannot read '{word}' in '{line[:70]}'")
-        found[match[1].lower()] = float(match[2])
+        found[match[1].lower()] = float(match[2]) * SCALE[match[3].lower()]
     for name in ("w", "l", "ad", "as", "pd", "ps"):
         if name not in found:
             raise FingerError(f"no {name} in '{line[:70]}'")

@@ -40,6 +40,13 @@ def test_unlike_lengths_stay_apart():
     assert [device[-1] for device in devices(text)] == ["nf=3", "nf=1"]
 
 
+def test_scale_letters_are_read():
+    line = "X0 vss vss vss vss sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.58 as=392.6 ps=2.85266k w=5 l=0.5"
+    found = fingers.parameters(line.split()[6:], line)
+    assert found["ps"] == pytest.approx(2852.66)
+    assert found["as"] == pytest.approx(392.6)
+
+
 @pytest.mark.parametrize("text, message", [
     (".subckt a d s\nX0 d g s b sky130_fd_pr__nfet_01v8 ad=x pd=1 as=1 ps=1 w=1 l=1\n.ends\n", "cannot read"),
     (".subckt a d s\nX0 d g s b sky130_fd_pr__nfet_01v8 pd=1 as=1 ps=1 w=1 l=1\n.ends\n", "no ad"),
