@@ -33,18 +33,19 @@ set ports {vdd vss inp inn outp outn ib}
 # Worst corner (ff_hot) from postamp_op, in mA.  Limits at Tj = 90 C: met1 and
 # met2 2.8 mA/um, met3 and met4 6.8 mA/um, via1 0.29, via2 and via3 0.48 mA a
 # cut.  A part is half a device (a quarter of mt1).
-#   net        current                               drawn
-#   vdd        3.80 total, 0.51 a load strip         met3 1.0 um (6.8); 2 via1 and 2 via2 a strip
-#   vss        3.94 total, 1.02 a tail row           met4 1.7 um; 3 via3 a tail row, 2 via2 a part
-#   s1         1.77 (mt1), 0.44 a part               met4 1.7 um, 4 via3 at m1; 2 via2 a part
-#   s2a, s2b   1.02 a side, 0.51 a part              met4 1.3 um, 3 via3; 2 via2 a part
-#   outp, outn 1.02 a side, 0.51 a load strip        met4 1.3 um, 3 via3; 2 via1 and 2 via2 a strip
-#   o1n, o1p   0.89 a side, 0.44 a load strip        met4 0.9 um, 2 via3; 2 via1 and 2 via2 a strip
-#   d1a, d1b   0.89 a side                           met4 0.9 um, 2 via3; 2 via2 a part
-#   ib         0.14                                  met4 0.5 um, 1 via3
-# Strips: m2 0.254 a strip against 0.29 a via1 cut, so two cuts; mc1 0.148,
-# m1 0.037, mt1 0.016, mt2 0.017 and md 0.017 take one.  Every met3 band is
-# 0.6 um (4.1 mA), every met2 strap 0.6 um (1.7 mA).
+#   net        current                            drawn
+#   vdd        3.80 total, 0.51 a load strip      met3 1.0 um (6.8); 2 via1 and 2 via2 a strip
+#   vss        3.94 total, 1.02 a tail row        met4 1.2 um (8.2); 3 via3 a tail row (1.44)
+#   s1         1.77 (mt1), 0.44 a part            met4 1.6 um; 4 via3 a row (1.92)
+#   s2a, s2b   1.02 a side, 0.51 a part           met4 1.2 um; 3 via3 a row (1.44)
+#   outp, outn 1.02 a side, 0.51 a load strip     met4 1.2 um; 3 via3 a row; 2 via1 and 2 via2 a strip
+#   o1n, o1p   0.89 a side, 0.44 a load strip     met4 0.8 um; 2 via3 a row (0.96); 2 via1 and 2 via2 a strip
+#   d1a, d1b   0.89 a side                        met4 0.8 um; 2 via3 a row (0.96)
+#   ib         0.14                               met4 0.4 um; 1 via3
+# Every part drops 2 via2 (0.96) from its 0.6 um metal2 strap (1.7) onto a
+# 0.6 um metal3 band (4.1).  Strips: m2 carries 0.254 a strip against 0.29 a
+# via1 cut, so it takes two cuts; mc1 (0.148), m1 (0.037), mt1 and mt2
+# (0.017) and md (0.017) take one.
 set stripcuts {m2a 2 m2b 2}
 set strapcuts 2
 
@@ -350,7 +351,7 @@ set y [expr {$y2a + $ey1 - [u $rowgap]}]
 # cascodes
 lassign [extent [part mc1a]] ex1 ey1 ex2 ey2
 set y2b [expr {$y - $ey2}]
-set slots(r2b) [mos_row r2b {D mc1a A mc1a B mc1b B mc1b A mc1a D mc1a} $y2b {o1n 0.5 d1a 1.5 d1b 2.5 o1p 3.5} {vdd top}]
+set slots(r2b) [mos_row r2b {D mc1a A mc1a B mc1b B mc1b A mc1a D mc1a} $y2b {o1n 0.6 d1a 1.9 d1b 2.9 o1p 4.2} {vdd top}]
 set y [expr {$y2b + $ey1 - [u $rowgap]}]
 
 # first pair in one isolated p-well, body on s1
@@ -450,23 +451,23 @@ via2_at $xvr $rbody
 line rs vss $rbody [u $line] [expr {$xvr - [u 0.3]}] [expr {$xvr + [u 0.3]}]
 
 # ---------------------------------------------------------------- verticals
-# net  x (um)  via3 a tap  rows
-vertical vdd   [u -21.0] 1 {r1 r2b} [list $tapy]
-vertical vss   [u -40.0] 3 {r4a r4b r5a r5b}
-vertical vss   [u -24.0] 1 {r1 r2a r2b r4a}
-vertical vss   $xvr      1 {rs r4a}
-vertical o1n   [u -17.5] 2 {r1 r2a r2b}
-vertical o1p   [u -15.0] 2 {r1 r2a r2b}
-vertical s2b   [u -13.4] 3 {r2a r5a r5b}
-vertical d1b   [u -11.6] 2 {r2b r3}
-vertical outn  [u -9.6]  3 {r1 r2a}
-vertical outp  [u -6.5]  3 {r1 r2a}
-vertical d1a   [u -4.0]  2 {r2b r3}
-vertical s2a   [u -2.0]  3 {r2a r5a r5b}
-vertical s1    [u 10.0]  4 {r3 r4a r4b}
-vertical s2a   $xs2a     1 {r5b} [list $plate $rtop]
+#        net   x (um)   via3  rows                       mA at ff_hot
+vertical vdd   [u -21.0] 1 {r1 r2b} [list $tapy]         ;# gate and well only
+vertical vss   [u -40.0] 3 {r4a r4b r5a r5b}             ;# 3.94 out of the port
+vertical vss   [u -24.0] 1 {r1 r2a r2b r4a}              ;# rings only
+vertical vss   $xvr      1 {rs r4a}                      ;# ring only
+vertical o1n   [u -17.5] 2 {r1 r2a r2b}                  ;# 0.89
+vertical o1p   [u -15.0] 2 {r1 r2a r2b}                  ;# 0.89
+vertical s2b   [u -13.4] 3 {r2a r5a r5b}                 ;# 1.02
+vertical d1b   [u -11.6] 2 {r2b r3}                      ;# 0.89
+vertical outn  [u -9.6]  3 {r1 r2a}                      ;# 1.02
+vertical outp  [u -6.5]  3 {r1 r2a}                      ;# 1.02
+vertical d1a   [u -4.0]  2 {r2b r3}                      ;# 0.89
+vertical s2a   [u -2.0]  3 {r2a r5a r5b}                 ;# 1.02
+vertical s1    [u 10.0]  4 {r3 r4a r4b}                  ;# 1.77
+vertical s2a   $xs2a     1 {r5b} [list $plate $rtop]     ;# resistor and MIM, no DC
 vertical s2b   $xs2b     1 {rs r5a} [list [expr {$cy + $sy1}]]
-vertical ib    $xmd      1 {r4a r4b r5a r5b}
+vertical ib    $xmd      1 {r4a r4b r5a r5b}             ;# 0.14
 
 # ---------------------------------------------------------------- metal3 lines
 # The two lines of each signal pair in a row are drawn over the same span,
@@ -514,6 +515,10 @@ foreach item $verticals {
     set done($net) 1
     incr n
   }
+}
+
+foreach net $ports {
+  if {![info exists done($net)]} { puts "error: port $net has no label" }
 }
 
 # ---------------------------------------------------------------- centroids
