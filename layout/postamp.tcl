@@ -55,7 +55,7 @@ set rowgap     1.5
 set wellmargin 2.0
 set wellgap    1.5
 set band       0.6
-set line       0.5
+set thin       0.5
 
 source layout/devices.tcl
 
@@ -176,7 +176,7 @@ proc mos_part {row name dummy cell x0 y0 levels gates} {
   set gy [expr {($lo + $hi) / 2}]
   via1_at $edge $gy
   via2_at $edge $gy
-  line $row $g $gy [u $::line] [expr {$edge - [u 0.25]}] [expr {$edge + [u 0.25]}]
+  line $row $g $gy [u $::thin] [expr {$edge - [u 0.25]}] [expr {$edge + [u 0.25]}]
 
   # drain and source bands
   set cuts [expr {[dict exists $::stripcuts $name] ? [dict get $::stripcuts $name] : 1}]
@@ -230,7 +230,7 @@ proc mos_row {row slots y0 levels gates} {
 proc body_line {row x1 x2} {
   foreach item $::bodies($row) {
     lassign $item b y
-    line $row $b $y [u $::line] $x1 $x2
+    line $row $b $y [u $::thin] $x1 $x2
   }
 }
 
@@ -333,8 +333,9 @@ set pairs {}
 set y1 0
 set xs1 [res_pair r1 rl1a rl1b [u -19] $y1]
 set xs2 [res_pair r1 rl2a rl2b [u -5] $y1]
-lassign [extent [makestrips 1.41 3.3 6]] ex1 ey1 ex2 ey2
+lassign [extent [makestrips [expr {[lindex $size(rl1a) 1] / 2.0}] [lindex $size(rl1a) 2] 6]] ex1 ey1 ex2 ey2
 load postamp
+set ytop [expr {$y1 + $ey2}]
 body_line r1 [expr {[u -19] + $ex1}] [expr {[u -5] + $ex2}]
 lappend pairs {rl1a rl1b} [list [list [lindex $xs1 1] $y1] [list [lindex $xs1 4] $y1]] \
                           [list [list [lindex $xs1 2] $y1] [list [lindex $xs1 3] $y1]]
@@ -416,7 +417,7 @@ set mim [part cs2]
 lassign [extent $mim] mx1 my1 mx2 my2
 load postamp
 set cx [u 44]
-set cy [expr {$y1 + [u 4.56] - $my2}]
+set cy [expr {$ytop - $my2}]
 place $mim $cx $cy
 lassign [lindex [rects $mim via3] 0] sx1 sy1 sx2 sy2
 set xs2a [u 38]
@@ -441,14 +442,14 @@ foreach yy [list $rtop $rbottom] {
   via2_array $xs2a $yy 2 x
 }
 via3_array $xs2a $rtop 1 x
-line rs s2b $rbottom [u $line] [expr {$xs2a - [u 0.5]}] $xs2a
+line rs s2b $rbottom [u $thin] [expr {$xs2a - [u 0.5]}] $xs2a
 set rring [expr {$ry + ($low + [lindex $ring 0 3]) / 2}]
 set rbody [expr {$rring - [u 0.55]}]
 set xvr [expr {$xs2a - [u 3]}]
 via1_at $xvr $rring
 paint_u metal2 [expr {$xvr - [u 0.16]}] [expr {$rbody - [u 0.17]}] [expr {$xvr + [u 0.16]}] $rring
 via2_at $xvr $rbody
-line rs vss $rbody [u $line] [expr {$xvr - [u 0.3]}] [expr {$xvr + [u 0.3]}]
+line rs vss $rbody [u $thin] [expr {$xvr - [u 0.3]}] [expr {$xvr + [u 0.3]}]
 
 # ---------------------------------------------------------------- verticals
 #        net   x (um)   via3  rows                       mA at ff_hot
