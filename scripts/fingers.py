@@ -18,6 +18,8 @@ import sys
 from pathlib import Path
 
 MOS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
+# Magic writes large junction perimeters with a scale letter (ps=2.85266k)
+SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class FingerError(Exception):
