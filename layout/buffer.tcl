@@ -68,7 +68,7 @@ proc half {cell x0 y0 drain cuts side} {
   set i 0
   foreach r $strips {
     set cx [expr {$x0 + ([lindex $r 0] + [lindex $r 2]) / 2}]
-    via1_column $cx [lindex [expr {$i % 2 ? $d : $s}] 0] $cuts
+    via_array via1 $cx [expr {[lindex [expr {$i % 2 ? $d : $s}] 0] + $span / 2}] 1 $cuts
     incr i
   }
   paint_u metal2 $sx1 [lindex $d 0] $sx2 [lindex $d 1]
@@ -199,7 +199,7 @@ foreach row {1 4} {
   lassign [dict get $g($row,-1) drain] lo hi
   if {$row == 1} { set hi [expr {$hi - [u 0.1]}] } else { set lo [expr {$lo + [u 0.1]}] }
   paint_u metal2 [expr {-$tx(vdd)}] $lo $tx(vdd) $hi
-  foreach side {-1 1} { via_block via2 [expr {$side * $tx(vdd)}] [expr {($lo + $hi) / 2}] 2 2 }
+  foreach side {-1 1} { via_array via2 [expr {$side * $tx(vdd)}] [expr {($lo + $hi) / 2}] 2 2 }
   set vddy($row) [expr {($lo + $hi) / 2}]
 }
 foreach side {-1 1} { vtrack [expr {$side * $tx(vdd)}] $vddy(1) $vddy(4) $rail }
@@ -218,7 +218,7 @@ set px2 [dict get $g(2,1) sx2]
 # the ib pads at the sinks' outer edges
 paint_u metal2 [expr {$px1 + [u 0.2]}] $s3lo [expr {$px2 - [u 0.2]}] $s2hi
 paint_u metal2 [expr {-$tx(vss)}] [expr {-[u $band] / 2}] $tx(vss) [expr {[u $band] / 2}]
-foreach side {-1 1} { via_block via2 [expr {$side * $tx(vss)}] 0 2 4 }
+foreach side {-1 1} { via_array via2 [expr {$side * $tx(vss)}] 0 2 4 }
 
 set ry [dict get $g(2,-1) ring]
 ring_line $ry [expr {-$outer(2)}] $outer(2)
@@ -266,8 +266,8 @@ foreach net {outp outn} sign {1 -1} {
   set ya [expr {($lo + $hi) / 2}]
   lassign $plate(4,$sign) lo hi
   set yb [expr {($lo + $hi) / 2}]
-  via_block via2 $xa $ya 1 3
-  via_block via2 $xb $yb 1 3
+  via_array via2 $xa $ya 1 3
+  via_array via2 $xb $yb 1 3
   vtrack $xa $ya $yx $track
   vtrack $xb $yx $yb $track
   paint_u metal4 [expr {min($xa, $xb)}] [expr {$yx - [u $track] / 2}] [expr {max($xa, $xb)}] [expr {$yx + [u $track] / 2}]

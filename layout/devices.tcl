@@ -27,6 +27,7 @@ proc makecell {kind w l nf} {
     dict set p botc 0
     dict set p viagb 100
   } elseif {$kind eq "res"} {
+    dict set p nx $nf
     dict set p viagb 100
   }
   set cell [magic::gencell_makecell sky130::$type {*}$p]
@@ -101,29 +102,6 @@ proc via3_at {x y} {
 }
 
 # ---------------------------------------------------------------- via arrays
-# A via area of n cuts along y, one cut wide, at x from y1 up; the GDS writer
-# fills the area with cuts, so the counts are read back from the GDS.
-proc via1_column {x y1 n} {
-  set h [expr {[u $::via] / 2}]
-  set y2 [expr {$y1 + [u [expr {0.32 * $n - 0.04}]]}]
-  paint_u metal1 [expr {$x - $h - [u 0.03]}] $y1 [expr {$x + $h + [u 0.03]}] $y2
-  paint_u metal2 [expr {$x - $h - [u 0.03]}] $y1 [expr {$x + $h + [u 0.03]}] $y2
-  paint_u via1 [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
-  return $y2
-}
-
-# via2 or via3 area of nx by ny cuts centred at x y, with the 0.07 um border
-# that the upper metal's enclosure needs
-proc via_block {layer x y nx ny} {
-  set hx [expr {[u [expr {0.4 * $nx - 0.06}]] / 2}]
-  set hy [expr {[u [expr {0.4 * $ny - 0.06}]] / 2}]
-  switch $layer {
-    via2 { paint_u metal2 [expr {$x - $hx - [u 0.045]}] [expr {$y - $hy}] [expr {$x + $hx + [u 0.045]}] [expr {$y + $hy}] }
-    via3 { paint_u metal4 [expr {$x - $hx - [u 0.03]}] [expr {$y - $hy - [u 0.03]}] [expr {$x + $hx + [u 0.03]}] [expr {$y + $hy + [u 0.03]}] }
-  }
-  paint_u $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
-}
-
 # Via area of nx by ny cuts centred at x y (internal units), with the metal
 # enclosures of the single vias above.  Magic cuts the area into nx by ny
 # cuts when the GDS is written: via1 0.28 um for one cut and 0.32 um more for
@@ -142,48 +120,4 @@ proc via_array {layer x y nx ny} {
     paint_u $metal [expr {$x - $mx}] [expr {$y - $my}] [expr {$x + $mx}] [expr {$y + $my}]
   }
   paint_u $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
-}
-
-# n cuts in a line along axis x or y, centred at x y, with the metal
-# enclosure of via1_at, via2_at and via3_at.  Each area is sized for exactly
-# n cuts of the kit's pitch (via1 0.32 um, via2 and via3 0.40 um), and the
-# GDS writer cuts it into them.
-proc via_line {x y long short axis} {
-  set a [expr {$long / 2}]
-  set b [expr {$short / 2}]
-  if {$axis eq "x"} { return [list [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]] }
-  return [list [expr {$x - $b}] [expr {$y - $a}] [expr {$x + $b}] [expr {$y + $a}]]
-}
-proc via1_array {x y n axis} {
-  lassign [via_line $x $y [u [expr {0.32 * $n - 0.06}]] [u $::via] $axis] x1 y1 x2 y2
-  set e [u 0.03]
-  paint_u metal1 [expr {$x1 - $e}] $y1 [expr {$x2 + $e}] $y2
-  paint_u metal2 [expr {$x1 - $e}] $y1 [expr {$x2 + $e}] $y2
-  paint_u via1 $x1 $y1 $x2 $y2
-}
-proc via2_array {x y n axis} {
-  lassign [via_line $x $y [u [expr {0.40 * $n - 0.06}]] [u $::via2] $axis] x1 y1 x2 y2
-  set e [u 0.045]
-  paint_u metal2 [expr {$x1 - $e}] $y1 [expr {$x2 + $e}] $y2
-  paint_u via2 $x1 $y1 $x2 $y2
-}
-proc via3_array {x y n axis} {
-  lassign [via_line $x $y [u [expr {0.40 * $n - 0.06}]] [u $::via2] $axis] x1 y1 x2 y2
-  set e [u 0.03]
-  paint_u metal4 [expr {$x1 - $e}] [expr {$y1 - $e}] [expr {$x2 + $e}] [expr {$y2 + $e}]
-  paint_u via3 $x1 $y1 $x2 $y2
-}
-
-# a poly resistor cell of nx strips side by side in one guard ring
-proc makestrips {w l nx} {
-  set type sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
-  set p [sky130::${type}_defaults]
-  dict set p w $w
-  dict set p l $l
-  dict set p nx $nx
-  dict set p viagb 100
-  set cell [magic::gencell_makecell sky130::$type {*}$p]
-  load $cell
-  save $cell
-  return $cell
 }

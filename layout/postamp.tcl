@@ -184,7 +184,7 @@ proc mos_part {row name dummy cell x0 y0 levels gates} {
   foreach cx [dict get $info strips] {
     set n [expr {$i % 2 ? $d : $s}]
     set y [expr {$y0 + [level [dict get $info stop] [dict get $levels $n]]}]
-    via1_array [expr {$x0 + $cx}] $y $cuts y
+    via_array via1 [expr {$x0 + $cx}] $y 1 $cuts
     incr i
   }
   set first [expr {$x0 + [lindex [dict get $info strips] 0] - [u 0.16]}]
@@ -193,7 +193,7 @@ proc mos_part {row name dummy cell x0 y0 levels gates} {
     set y [expr {$y0 + [level [dict get $info stop] [dict get $levels $n]]}]
     set half [expr {[u $::band] / 2}]
     paint_u metal2 $first [expr {$y - $half}] $last [expr {$y + $half}]
-    via2_array $x0 $y $::strapcuts x
+    via_array via2 $x0 $y $::strapcuts 1
     line $row $n $y [u $::band] $first $last
   }
 }
@@ -240,7 +240,7 @@ proc body_line {row x1 x2} {
 # ring.
 proc res_pair {row a b x0 y0} {
   lassign $::size($a) kind w l
-  set cell [makestrips [expr {$w / 2.0}] $l 6]
+  set cell [makecell res [expr {$w / 2.0}] $l 6]
   load postamp
   place $cell $x0 $y0
   set contacts [rects $cell viali]
@@ -269,10 +269,10 @@ proc res_pair {row a b x0 y0} {
       paint_u metal1 [expr {$x0 + [lindex $t 0] - 6}] $ringlo [expr {$x0 + [lindex $t 2] + 6}] [expr {$y0 + [lindex $t 3] + 6}]
       continue
     }
-    via1_array $cx $topy 2 y
-    via2_array $cx $topy 2 x
-    via1_array $cx $bandy($role) 2 y
-    via2_array $cx $bandy($role) 2 x
+    via_array via1 $cx $topy 1 2
+    via_array via2 $cx $topy 2 1
+    via_array via1 $cx $bandy($role) 1 2
+    via_array via2 $cx $bandy($role) 2 1
     lappend heads($role) $cx
   }
   set top [lindex $::terminals($a) 0]
@@ -306,7 +306,7 @@ proc vertical {net x cuts rows {extra {}}} {
     if {$n ne $net || $row ni $rows} continue
     lassign $::lines($key) x1 x2
     set ::lines($key) [list [expr {min($x1, $x - $reach)}] [expr {max($x2, $x + $reach)}]]
-    via3_array $x $y $cuts x
+    via_array via3 $x $y $cuts 1
     lappend ys $y
   }
   set ys [lsort -integer $ys]
@@ -333,7 +333,7 @@ set pairs {}
 set y1 0
 set xs1 [res_pair r1 rl1a rl1b [u -19] $y1]
 set xs2 [res_pair r1 rl2a rl2b [u -5] $y1]
-lassign [extent [makestrips [expr {[lindex $size(rl1a) 1] / 2.0}] [lindex $size(rl1a) 2] 6]] ex1 ey1 ex2 ey2
+lassign [extent [makecell res [expr {[lindex $size(rl1a) 1] / 2.0}] [lindex $size(rl1a) 2] 6]] ex1 ey1 ex2 ey2
 load postamp
 set ytop [expr {$y1 + $ey2}]
 body_line r1 [expr {[u -19] + $ex1}] [expr {[u -5] + $ex2}]
@@ -438,10 +438,10 @@ set heads [lsort -integer -index 1 $heads]
 set rtop [expr {$ry + ([lindex $heads end 1] + [lindex $heads end 3]) / 2}]
 set rbottom [expr {$ry + ([lindex $heads 0 1] + [lindex $heads 0 3]) / 2}]
 foreach yy [list $rtop $rbottom] {
-  via1_array $xs2a $yy 2 x
-  via2_array $xs2a $yy 2 x
+  via_array via1 $xs2a $yy 2 1
+  via_array via2 $xs2a $yy 2 1
 }
-via3_array $xs2a $rtop 1 x
+via_array via3 $xs2a $rtop 1 1
 line rs s2b $rbottom [u $thin] [expr {$xs2a - [u 0.5]}] $xs2a
 set rring [expr {$ry + ($low + [lindex $ring 0 3]) / 2}]
 set rbody [expr {$rring - [u 0.55]}]
