@@ -62,8 +62,8 @@ build/extracted/%_merged.spice: build/layout/%.gds scripts/fingers.py | $(PYTHON
 	signoff extract signoff/$*.toml $*
 	python3 scripts/fingers.py build/extracted/$*.spice $@
 
-doc/layout.png: build/layout/frontend.gds scripts/layout_png.py
-	$(PYTHON_EXE) scripts/layout_png.py $< $@
+doc/layout.png: $(DRAWN:%=build/layout/%.gds) scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $@ $(DRAWN:%=build/layout/%.gds)
 
 # ---------------------------------------------------------------- tests
 check: test signoff

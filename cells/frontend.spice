@@ -14,9 +14,9 @@ XM2    g1   in   vss  vss  sky130_fd_pr__nfet_01v8 L=0.5  W=220 nf=44 ad=31.9  a
 * Booster current source, 24 times the bias block's vbp diode. L of 1 um
 * keeps the mirror within 7.5% at the 0.12 V left to it at ss_cold.
 XMB    g1   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=1    W=360 nf=72 ad=52.2  as=53.65 pd=380.9 ps=391.5
-* Booster load, gm2 R1 of 1.18 to 1.29 over the corners. Drawn as two
-* parallel 1.41 um strips of 2.58 um (the halves of the common-centroid row),
-* 442 ohm at tt like the single 1.41 x 0.7 um strip it replaces.
+* Booster load, 442 ohm at tt, gm2 R1 of 1.18 to 1.29 over the corners.
+* Drawn as two parallel 1.41 um strips (the halves of the common-centroid
+* row), written as one resistor of their summed width, which LVS merges to.
 XR1    g1   c1   vss       sky130_fd_pr__res_high_po w=2.82 l=2.58
 * DC block for R1, bottom plate on vdd, corner 120 to 160 MHz; two plates
 * because the MIM generator stops at 30 um a side

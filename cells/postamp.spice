@@ -15,7 +15,7 @@ xmd     ib    ib    vss   vss   sky130_fd_pr__nfet_01v8 w=80   l=0.5  nf=16  ad=
 * ---------------------------------------------------------------- first stage
 * tail, 13.5 times the reference, 1.24 mA at tt (its Vds is below the diode's)
 xmt1    s1    ib    vss   vss   sky130_fd_pr__nfet_01v8 w=1080 l=0.5  nf=216 ad=151.2 as=152.7 pd=1140   ps=1151
-* Input pair in isolated p-wells (deep n-well) with the body on the source.
+* Input pair in one isolated p-well (deep n-well) with the body on the source.
 * It sets the post-amplifier's noise, so it carries most of the current and
 * has no degeneration. Minimum L gives the most current per um of gate at
 * the 0.87 V input common mode of ss_cold and the least capacitance.
@@ -43,7 +43,7 @@ xm2b    outn  o1p   s2b   vss   sky130_fd_pr__nfet_01v8 w=44   l=0.15 nf=8   ad=
 xrs2    s2a   s2b   vss         sky130_fd_pr__res_high_po w=5.73 l=2.5
 * source peaking, 0.34 pF
 xcs2    s2a   s2b               sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-* loads, 490 ohm, 0.37 V drop for the follower headroom, drawn as the first
+* loads, 490 ohm, 0.37 V drop for the follower headroom, drawn like the first
 xrl2a   vdd   outp  vss         sky130_fd_pr__res_high_po w=2.82 l=3.07
 xrl2b   vdd   outn  vss         sky130_fd_pr__res_high_po w=2.82 l=3.07
 

@@ -28,7 +28,7 @@ fs             fs       1.80     27           typical
 ==========
 
 Each block is run on its shortest bench (frontend_ac, frontend_op,
-postamp_ac, buffer_ac, dcloop_ac and bias_start), the channel on the ac,
+postamp_ac, postamp_op, buffer_ac, buffer_op, dcloop_ac and bias_start), the channel on the ac,
 noise, thd, eye and power benches of its rows, and on the offset bench at zero
 average photocurrent with 30 mismatch samples at each corner. At zero
 photocurrent the signal sink settles near the standing sink's current, so the
@@ -37,9 +37,10 @@ mismatch.
 
 ``make crossings`` runs them all and rewrites section 3 (doc/crossings_figures.rst)
 from the run folders under build/signoff/crossings. ``make crossings JOBS=2``
-holds the run to two cores. The frontend is the extracted drawn core in every
-bench but frontend_op, whose device probes need the schematic. The other
-blocks are schematics.
+holds the run to two cores. The frontend, post-amplifier and buffer are their
+extracted layouts in every bench but frontend_op, postamp_op and buffer_op,
+whose device probes need the schematic. The DC loop and the bias are
+schematics.
 
 3. Figures
 ==========
@@ -50,17 +51,19 @@ blocks are schematics.
 ===========
 
 Every row of the channel holds at every crossing. The lowest bandwidth is
-1004 MHz at ff_hot_highrc, where the res_high_po loads of the post-amplifier
+981 MHz at ff_hot_highrc, where the res_high_po loads of the post-amplifier
 are high and the frontend's output pole is slowest, and the lowest
-transimpedance is 62.5 dBohm at ss_cold_lowrc. The offset bench kept every
-sample in range at zero photocurrent, with 5.7 mV worst.
+transimpedance is 62.5 dBohm at ss_cold_lowrc. The drawn post-amplifier
+reads 1444 MHz there, above its 1400 MHz row, and the drawn buffer 7262 MHz
+or more at every crossing. The offset bench kept every sample in range at
+zero photocurrent, with 4.6 mV worst.
 
 Two block figures are close to their edge at ss_cold_lowrc, where the
 constant-gm share of the booster current rises with the low resistors while
 the supply and the thresholds are at their worst. The booster source XMB keeps
 only 3 mV above its Vdsat, and the booster loop gain at 300 MHz falls to
-0.83 against 1.0 to 1.06 at the other crossings. M1 keeps 0.112 V of margin.
+0.83 against 1.02 to 1.07 at the other crossings. M1 keeps 0.112 V of margin.
 The input section is then overdamped (q of 0.14) and the channel still meets
 every row there, so no row was added. The frontend M3 current spreads from
 319 uA (ff_hot_highrc) to 515 uA (ss_cold_lowrc) a side, and THD stays at
-1.63% or less across that spread.
+1.62% or less across that spread.

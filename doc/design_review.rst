@@ -265,3 +265,115 @@ was run on the shortest bench that decides it.
      - postamp_ac at ss_cold: tail margin 0.085 V, input capacitance
        349 fF. The bandwidth row gives 1165 MHz worst, at ff_hot. The runs
        are in doc/notes/postamp-pair-headroom-bandwidth.md.
+
+4. Review of the signed-off channel
+===================================
+
+The signed-off channel was read block by block with its layout script, and
+the plan's sections on layout, power-down, signal strength and the bias split
+were worked through by hand. Channel figures below come from the CI run of
+tree 523e6a2 on 2026-12-21 (``signoff run`` on every configuration, with the
+frontend, post-amplifier and buffer extracted), and layout figures from the
+three block configurations of the same run. No limit was changed.
+
+The table lists the findings on the drawn blocks, each with its fix and the
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - The pending list blamed signoff for marking the channel rows "met on
+       the schematic", although signoff does so because four of the five
+       cells had no layout.
+     - serious
+     - The row left the pending list. The README and the datasheet keep a
+       column that names the netlist of each row.
+     - signoff's note on the camtia.toml run, which now names only bias and
+       dcloop as simulated from the schematic.
+   * - R21
+     - Each drawn device sat beside its replica, mirrored (A B), so a
+       gradient along a row gave the two sides different values.
+     - serious
+     - Every matched pair of the frontend, post-amplifier and buffer is two
+       equal halves in a cross-quad or an A B B A row with a shorted dummy at
+       each end. M4 and M4r take four isolated p-wells as a cross-quad, the
+       post-amplifier's first pair one p-well with its body on s1, and C1
+       with C1r four plates A B B A.
+     - The offsets that each layout script prints (0.000 um in x and y for
+       all 16 pairs), LVS of the three blocks, and the block rows:
+       frontend 1377 MHz, post-amplifier 1473 MHz and buffer 6714 MHz worst.
+   * - R22
+     - in, outs and vdd of the drawn core reached their tracks through one
+       via2 each at about 0.5 mA.
+     - serious
+     - Every DC wire and via is sized from the kit's figures at the ff_hot
+       current, which each script writes beside the width. in and outs now
+       leave each half on 0.3 um of metal2 and two via2 cuts (258 uA against
+       0.96 mA) into a 0.4 um metal3 trunk.
+     - The current tables of layout/frontend.tcl, postamp.tcl and
+       buffer.tcl against frontend_op, postamp_op and buffer_op, with the cut
+       counts read back from the GDS.
+   * - R23
+     - The fault that moved the model's figure typed a post-amplifier wire
+       load, which is gone once the block is drawn.
+     - serious
+     - The fault postamp_second_pair_width types the second pair 440 um
+       wide in the netlist and the layout table, which loads o1n and o1p.
+       No wrong size of the degeneration resistor or source capacitor took
+       the model below 700 MHz (1098 to 1497 MHz over ten slips), because
+       each one trades gain for peaking.
+     - The model_bandwidth row, which reads 386 MHz on the fault against
+       1377 MHz clean.
+   * - R28
+     - One via1 per diffusion strip overloaded the followers (0.375 to
+       0.42 mA a strip).
+     - minor
+     - The follower strips take three via1 cuts (0.441 mA at ff_hot against
+       0.87 mA) and the second post-amplifier pair two (0.254 mA against
+       0.58 mA).
+     - The strip rows of the current tables in layout/buffer.tcl and
+       layout/postamp.tcl, and the per-strip currents that buffer_op and
+       postamp_op print.
+   * - R29
+     - M5 and M5r had five fingers and could not be split into equal
+       halves.
+     - minor
+     - Four fingers of 5 um at the same width (144 ohm at tt against
+       145 ohm before).
+     - The peaking row, 0.86 dB worst at ss_cold against 0.95 dB before.
+
+The other findings of that review concern power-down, signal strength, the
+bias split and the four-channel array, none of which is built yet. They are
+held open by the rows modes, bias-drawn and array of signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 50 42
+
+   * - Id
+     - Failing case
+     - Covered by
+   * - R24, R25
+     - The rssi copies conduct in power-down, and the rssi error at 50 uA is
+       set by the loop's offset current.
+     - not yet built (pending row modes)
+   * - R26, R27, R30
+     - A supply ramp with en high leaves the sinks off under light, a
+       pull-up on the standing sink's gate feeds the integrator's bias, and
+       the booster output floats in power-down.
+     - not yet built (pending row modes)
+   * - R31, R32, R33, R35
+     - A powered-down slice draws from the running core, the start-up's
+       release moves out of the core, a channel enabled with its core off is
+       half off, and bias lines cross the die.
+     - not yet built (pending rows bias-drawn and modes)
+   * - R34
+     - A neighbour's wake-up record cannot run in CI.
+     - not yet built (pending row array)

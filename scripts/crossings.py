@@ -32,7 +32,7 @@ BLOCKS = (
         ("eye.eye_mv", "eye opening", "mV", 1),
         ("power.p_mw", "power", "mW", 2),
     )),
-    ("blocks", "frontend_ac", "Frontend, drawn core", (
+    ("blocks", "frontend_ac", "Frontend, drawn", (
         ("v_in", "in", "V", 3),
         ("v_g1", "M1 gate", "V", 3),
         ("mb_drop", "drop across the booster source", "V", 3),
@@ -55,7 +55,7 @@ BLOCKS = (
         ("tail_margin", "first tail margin", "V", 3),
         ("tail2_margin", "second tail margin", "V", 3),
     )),
-    ("blocks", "postamp_ac", "Post-amplifier", (
+    ("blocks", "postamp_ac", "Post-amplifier, drawn", (
         ("v_ocm", "output common mode", "V", 3),
         ("gain_db", "gain", "dB", 2),
         ("bw_mhz", "bandwidth", "MHz", 0),
@@ -165,6 +165,11 @@ def worst_offset(samples):
 
 # ---------------------------------------------------------------- tables
 
+def heading(index, title):
+    line = f"3.{index}. {title}"
+    return line + "\n" + "-" * len(line) + "\n\n"
+
+
 def table(header, rows):
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
     rule = "  ".join("=" * width for width in widths)
@@ -185,9 +190,9 @@ def block_tables(folder, corners):
         columns = [block_figures(folder / runs, bench, corner, [name for name, *_ in figures]) for corner in corners]
         rows = [[label, unit] + [number(column[name], decimals) for column in columns]
                 for name, label, unit, decimals in figures]
-        out.append(f"3.{index}. {title}\n" + "-" * (len(title) + 5) + "\n\n"
+        out.append(heading(index, title)
                    + (f"The table gives the {bench} bench at each crossing.\n\n" if bench else
-                      "The table gives the channel's rows at each crossing, with the extracted frontend.\n\n")
+                      "The table gives the channel's rows at each crossing, with the extracted frontend, post-amplifier and buffer.\n\n")
                    + table(["figure", "unit"] + list(corners), rows))
     return out
 
@@ -205,8 +210,8 @@ def offset_table(folder, corners, index):
         for row, cell in zip(rows, cells):
             row.append(cell)
     title = "Offset at zero photocurrent"
-    return (f"3.{index}. {title}\n" + "-" * (len(title) + 5) + "\n\n"
-            "The table gives the offset bench at zero average photocurrent, where vctl "
+    return (heading(index, title)
+            + "The table gives the offset bench at zero average photocurrent, where vctl "
             "shows whether the standing sink keeps the signal sink in its range.\n\n"
             + table(["figure", "unit"] + list(corners), rows))
 

@@ -8,8 +8,9 @@ whose booster runs on a current of its own. A matched replica RGC, loaded by a
 reference of a pseudo-differential channel. A two-stage post-amplifier and two
 source followers drive 150 fF receiver inputs, a DC cancellation loop sinks the
 average photocurrent at the input, and a beta-multiplier bias with start-up
-feeds every block. The input RGC and its replica are drawn and extracted. The
-supply is 1.71 to 1.89 V over -40 to 85 C.
+feeds every block. The input RGC with its replica, the post-amplifier and the
+buffer are drawn and extracted, and the DC loop and the bias are schematics.
+The supply is 1.71 to 1.89 V over -40 to 85 C.
 
 ## 1. Block diagram
 
@@ -33,8 +34,8 @@ The blocks are hand-written SPICE subcircuits, one a file, listed below.
 |---|---|---|
 | frontend | cells/frontend.spice | input RGC (M1 to M5, booster source XMB, R1 with its MIM return), replica RGC and dummy photodiode; drawn by layout/frontend.tcl |
 | dcloop | cells/dcloop.spice | Miller integrator, vctl filter, signal sink on in, standing sink on inr |
-| postamp | cells/postamp.spice | cascoded NMOS pair, then a source-degenerated resistor-loaded stage, on beta-multiplier current |
-| buffer | cells/buffer.spice | two NMOS source followers |
+| postamp | cells/postamp.spice | cascoded NMOS pair, then a source-degenerated resistor-loaded stage, on beta-multiplier current; drawn by layout/postamp.tcl |
+| buffer | cells/buffer.spice | two NMOS source followers; drawn by layout/buffer.tcl |
 | bias | cells/bias.spice | beta multiplier, Vgs/R reference, start-up, flat frontend current, booster gate line vbp |
 | camtia | cells/camtia.spice | top level, ports vdd vss in outp outn |
 
@@ -45,45 +46,51 @@ logic bench, OpenROAD flow or logic fault applies.
 
 The table below is copied from build/signoff/camtia/spec/table.md of the run
 `signoff run signoff/camtia.toml` (signoff 1.6c, ngspice 45) that `make check`
-made in `.ci/run` on a clean clone of tree 7031aa8 on 2026-12-21 (6 min 43 s
-in all). Every channel bench of that run simulated the extracted frontend (the
-drawn core, with Magic's capacitances) together with the other four blocks as
-schematics, and the model rows come from the Verilog-A model fitted to those
-netlists. signoff's own table marks each row "met on the schematic" (a tool
-row in signoff/pending), so the column Netlist says where each figure comes
-from.
+made in `.ci/run` on a clean clone of tree 523e6a2 on 2026-12-21 (4 min 1 s
+in all). Every channel bench of that run simulated the extracted frontend,
+post-amplifier and buffer (Magic's capacitances, fingers joined) with the DC
+loop and the bias as schematics, and the model rows come from the Verilog-A
+model fitted to those netlists. signoff marks each row "met on the
+schematic", because two of the five cells have no layout, and its note names
+them (bias and dcloop). The column Netlist says where each figure comes from.
 
 | Row | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| transimpedance at 1 MHz | at least 60 | 64.43 | dBohm | ss_cold | extracted | met |
-| -3 dB bandwidth | at least 700 | 1165 | MHz | ff_hot | extracted | met |
-| in-band peaking | at most 1.5 | 0.95 | dB | ss_cold | extracted | met |
-| input noise, 1 MHz to 1 GHz | at most 1.2 | 0.969 | uA rms | ff_hot | extracted | met |
-| THD, 100 uA pk-pk on 300 uA at 100 MHz | at most 3 | 1.72 | % | ss_cold | extracted | met |
-| output offset at 500 uA, 30 samples a corner | at most 30 | 5.7 | mV | ss_cold, sample 7 | extracted | met |
-| power at zero photocurrent | at most 21 | 13.29 | mW | tt | extracted | met |
-| DC loop cutoff | at most 100 | 28.6 | kHz | ff_cold | extracted | met |
-| DC loop phase margin | at least 60 | 77.8 | deg | ss_hot | extracted | met |
-| bias start-up after the ramp | at most 10 | 1.13 | us | ss_cold | extracted | met |
-| eye opening at tt | at least 35 | 97.7 | mV | tt | extracted | met |
-| eye opening, every corner | at least 25 | 83.2 | mV | ss_cold | extracted | met |
-| model bandwidth | at least 700 | 1367 | MHz | tt | model | met |
-| model bandwidth against the channel's | at most 10 | 0.66 | % | tt | model and extracted | met |
-| bandwidth (stretch) | at least 900 | 1165 | MHz | ff_hot | extracted | met |
-| dynamic range (stretch) | at least 36 | 37.1 | dB | ss_cold | extracted | met |
+| transimpedance at 1 MHz | at least 60 | 64.35 | dBohm | ss_cold | three blocks extracted | met |
+| -3 dB bandwidth | at least 700 | 1135 | MHz | ff_hot | three blocks extracted | met |
+| in-band peaking | at most 1.5 | 0.86 | dB | ss_cold | three blocks extracted | met |
+| input noise, 1 MHz to 1 GHz | at most 1.2 | 0.967 | uA rms | ff_hot | three blocks extracted | met |
+| THD, 100 uA pk-pk on 300 uA at 100 MHz | at most 3 | 1.73 | % | ss_cold | three blocks extracted | met |
+| output offset at 500 uA, 30 samples a corner | at most 30 | 4.6 | mV | ss_cold, sample 18 | three blocks extracted | met |
+| power at zero photocurrent | at most 21 | 13.29 | mW | tt | three blocks extracted | met |
+| DC loop cutoff | at most 100 | 28.7 | kHz | ff_cold | three blocks extracted | met |
+| DC loop phase margin | at least 60 | 77.8 | deg | ss_hot | three blocks extracted | met |
+| bias start-up after the ramp | at most 10 | 1.13 | us | ss_cold | three blocks extracted | met |
+| eye opening at tt | at least 35 | 97.6 | mV | tt | three blocks extracted | met |
+| eye opening, every corner | at least 25 | 82.5 | mV | ss_cold | three blocks extracted | met |
+| model bandwidth | at least 700 | 1377 | MHz | tt | model | met |
+| model bandwidth against the channel's | at most 10 | 2.2 | % | tt | model and three blocks extracted | met |
+| bandwidth (stretch) | at least 900 | 1135 | MHz | ff_hot | three blocks extracted | met |
+| dynamic range (stretch) | at least 36 | 37.1 | dB | ss_cold | three blocks extracted | met |
 
 That run ended in SIGNOFF PASS, with the planted start-up fault and the
-post-amplifier fault that moves the model's bandwidth both caught. The
-drawn frontend has its own configuration, signoff/frontend.toml, whose run of
-the same tree ended in SIGNOFF PASS: DRC clean in Magic's full rules and the
-KLayout deck, LVS matched, and the frontend bandwidth row (at least 1000 MHz)
-met with 1298 MHz worst, at ff_hot, on Magic's extracted netlist. The items
-still open, with their reasons, are listed in signoff/pending, which CI prints
-after every run. The crossing corners are recorded in doc/crossings.rst and the
-operating point in doc/operating_point.rst. The datasheet, doc/datasheet.rst,
-gives every characteristic with its least, typical and worst figure, and the
-DC loop's step recovery, overload, supply rejection, output common mode,
-layout and model.
+post-amplifier fault that moves the model's bandwidth both caught. Each drawn
+block has its own configuration, and each of their runs on the same tree
+ended in SIGNOFF PASS. The table gives their block rows, all on Magic's
+extracted netlists.
+
+| Block | Row | Limit | Worst | Where | Area (um2) |
+|---|---|---|---|---|---|
+| frontend | frontend_ac.bw_mhz | at least 1000 MHz | 1377 MHz | ff_hot | 19335 |
+| postamp | postamp_ac.bw_mhz | at least 1400 MHz | 1473 MHz | ff_hot | 7920 |
+| buffer | buffer_ac.bw_mhz | at least 4000 MHz | 6714 MHz | ss_hot | 2380 |
+
+The items still open, with their reasons, are listed in signoff/pending,
+which CI prints after every run. The crossing corners are recorded in
+doc/crossings.rst and the operating point in doc/operating_point.rst. The
+datasheet, doc/datasheet.rst, gives every characteristic with its least,
+typical and worst figure, and the DC loop's step recovery, overload, supply
+rejection, output common mode, layout and model.
 
 The Verilog-A model model/camtia.va (OpenVAF, compiled by `make build`) holds
 the input pole pair, the active-inductor load as a fitted R, L and pole with
@@ -93,23 +100,29 @@ fits it to the block benches at its corner on the same netlists and compares
 its bandwidth with the channel's. Records too long for CI run on it: `make
 eye-model` and `make linearity-model`.
 
-## 3. Drawn core
+## 3. Drawn blocks
 
-layout/frontend.tcl draws the frontend in Magic with the kit's device
-generators and hand-placed wires. Each signal device and its replica form a
-mirrored pair in one row, with a shorted dummy at both ends, and M4 and M4r
-each sit in an isolated p-well in deep n-well whose ring is tied to vdd. The
-cell is 34129 um2. The picture below is made by `make doc/layout.png` from
-the GDS that `make layout` builds (never committed).
+The frontend, the post-amplifier and the buffer are drawn in Magic by one
+short script each (layout/frontend.tcl, postamp.tcl and buffer.tcl), from the
+kit's device generators with hand-placed wires. The via and device procedures
+that they share are in layout/devices.tcl. Every matched pair is two equal
+halves placed common-centroid, as a cross-quad or an A B B A row, with a
+shorted dummy at each end, and each script prints the centroid offset of its
+pairs. M4 and M4r sit in four isolated p-wells in deep n-well, and the
+post-amplifier's first pair in one, each ring tied to vdd. Every wire and
+via that carries DC current is sized from the kit's current densities, with
+the current of each net written beside its width in the script. The picture
+below is made by `make doc/layout.png` from the GDS that `make layout` builds
+(never committed).
 
-![frontend layout](doc/layout.png)
+![drawn blocks](doc/layout.png)
 
-The channel benches simulate the extracted netlist with the fingers of each
+The channel benches simulate the extracted netlists with the fingers of each
 transistor joined back into one multi-finger device (scripts/fingers.py, `make
-extracted`), because 366 separate fingers made the transients about six times
+extracted`), because separate fingers made the transients about six times
 slower. Every extracted capacitor is kept. signoff does not notice a deep
-n-well whose ring floats, so `make check` also runs scripts/wells.py on the
-extracted frontend, which fails when a well node reaches no port.
+n-well whose ring floats, so `make check` also runs scripts/wells.py on every
+extracted block, which fails when a well node reaches no port.
 
 ## 4. Tools
 
@@ -133,7 +146,7 @@ listed in signoff/pending.
 ## 5. Use
 
 On a fresh clone two commands do all the set-up. `make` builds the Python
-environment in build/venv from requirements.txt, draws and extracts the core,
+environment in build/venv from requirements.txt, draws and extracts the frontend, post-amplifier and buffer,
 and runs the main job, the channel benches at the typical corner. `make check`
 runs the tests of the measurement code, then `signoff run` on every
 configuration in signoff/ and the well check.
@@ -149,7 +162,7 @@ root, which CI runs first.
 
 | Target | What it runs |
 |---|---|
-| `make blocks` | the block benches at the five corners on the extracted core, and the device tables (frontend_op, noise_parts) on the schematic |
+| `make blocks` | the block benches at the five corners on the extracted blocks, and the device tables (frontend_op, postamp_op, buffer_op, noise_parts) on the schematic |
 | `make offset-zero` | the offset bench at zero photocurrent, 30 samples at each corner |
 | `make recovery` | the DC loop after a 0 to 500 uA photocurrent step, at the five corners |
 | `make overload` | the eye and the DC loop under PRBS7 of 1 mA pk-pk on 500 uA, at the five corners |
@@ -159,7 +172,7 @@ root, which CI runs first.
 | `make linearity-model` | THD against input amplitude on the model at tt, to the 3% point |
 | `make plots` | the plots of doc/ (transimpedance, noise, eye, THD) from the run of camtia.toml that `make check` leaves in build/signoff/camtia, with the two model records |
 | `make crossings` | block, channel and offset benches at the crossing corners, rewriting doc/crossings_figures.rst |
-| `make layout`, `make extracted` | the GDS of the frontend, and its extracted netlist with joined fingers |
+| `make layout`, `make extracted` | the GDS of the three drawn blocks, and their extracted netlists with joined fingers |
 
 ## 6. Layout of the project
 
@@ -167,9 +180,9 @@ root, which CI runs first.
 |---|---|
 | cells | one subcircuit a block, and the top level |
 | model | the Verilog-A model of the channel |
-| layout | the Magic script of the drawn frontend |
+| layout | the Magic scripts of the drawn blocks and the procedures they share |
 | benches | channel benches (one a figure), block benches and the crossing configuration, plain ngspice decks |
-| scripts | post scripts that measure THD, eye, loop margin, dynamic range, loop recovery and overload, the stimulus generator, the crossing table, the finger join, the well check, the layout picture, the datasheet plots, and the model's fits and records |
+| scripts | post scripts that measure THD, eye, loop margin, dynamic range, loop recovery and overload, the stimulus generator, the crossing table, the finger join, the well check, the wiring capacitance per net, the layout picture, the datasheet plots, and the model's fits and records |
 | tests | pytest tests of the measurement code, test inputs in tests/cases, planted faults in tests/faults |
 | signoff | sign-off configurations, the locked limits and the pending list |
 | doc | datasheet with its plots, design review, operating point, crossings, layout picture and design notes |
