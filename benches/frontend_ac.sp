@@ -53,8 +53,8 @@ setplot noise1
 let gain2 = (onoise_spectrum/inoise_spectrum)^2
 let nlast = length(gain2) - 1
 
-* bench sinks and vb3 reference, left out of in_rms_ua
-let pfix = "onoise.m.xms.msky130_fd_pr__nfet_01v8"^2 + "onoise.m.xmsr.msky130_fd_pr__nfet_01v8"^2 + "onoise.m.xmsd.msky130_fd_pr__nfet_01v8"^2 + "onoise.m.xmb3a.msky130_fd_pr__nfet_01v8"^2 + "onoise.m.xmb3b.msky130_fd_pr__nfet_01v8"^2
+* bench sinks, left out of in_rms_ua
+let pfix = "onoise.m.xms.msky130_fd_pr__nfet_01v8"^2 + "onoise.m.xmsr.msky130_fd_pr__nfet_01v8"^2 + "onoise.m.xmsd.msky130_fd_pr__nfet_01v8"^2
 let s = integ(pfix/gain2)
 let n_bench_ua = sqrt(s[nlast])*1e6
 let s = integ(inoise_spectrum^2)

@@ -42,8 +42,8 @@ let a_boost   = gm2*r1_ohm
 let i_mb_ua   = abs(@m.xdut.xmb.msky130_fd_pr__pfet_01v8[id])*1e6
 let mb_drop   = v(vdd) - v(xdut.g1)
 let mb_margin = mb_drop - abs(@m.xdut.xmb.msky130_fd_pr__pfet_01v8[vdsat])
-let v_vbp     = v(vdd) - v(vbp)
-let i_bp_ua   = abs(@m.xbias.xmp9.msky130_fd_pr__pfet_01v8[id])*1e6
+let v_vbp     = v(vdd) - v(ibp)
+let i_bp_ua   = abs(@m.xdut.xmp9.msky130_fd_pr__pfet_01v8[id])*1e6
 let vdsat_mb  = @m.xdut.xmb.msky130_fd_pr__pfet_01v8[vdsat]
 let c_g1_ff   = (@m.xdut.xm1.msky130_fd_pr__nfet_01v8[cgg] + @m.xdut.xm2.msky130_fd_pr__nfet_01v8[cdd] + @m.xdut.xmb.msky130_fd_pr__pfet_01v8[cdd])*1e15 + 5
 
@@ -112,8 +112,8 @@ let pres = "onoise_r.xdut.xr1.rbody"^2 + "onoise_r.xdut.xr1.rhead"^2 + "onoise_r
 let s = integ(pres/gain2)
 let n_r1_ua = sqrt(s[nlast])*1e6
 
-* bench sinks and vb3 reference, left out of in_rms_ua
-let pfix = "onoise.m.xms.msky130_fd_pr__nfet_01v8"^2 + "onoise.m.xmsr.msky130_fd_pr__nfet_01v8"^2 + "onoise.m.xmsd.msky130_fd_pr__nfet_01v8"^2 + "onoise.m.xmb3a.msky130_fd_pr__nfet_01v8"^2 + "onoise.m.xmb3b.msky130_fd_pr__nfet_01v8"^2
+* bench sinks, left out of in_rms_ua
+let pfix = "onoise.m.xms.msky130_fd_pr__nfet_01v8"^2 + "onoise.m.xmsr.msky130_fd_pr__nfet_01v8"^2 + "onoise.m.xmsd.msky130_fd_pr__nfet_01v8"^2
 let s = integ(pfix/gain2)
 let n_bench_ua = sqrt(s[nlast])*1e6
 let s = integ(inoise_spectrum^2)

@@ -2,7 +2,7 @@
 * dcloop.spice  DC cancellation integrator and input sinks
 * ------------------------------------------------------------------------------
 * junction areas: diffusion 0.29 um at the ends, 0.28 um between fingers
-.subckt dcloop vdd vss sensep sensen in inr ib
+.subckt dcloop vdd vss sensep sensen in inr ib en rssi
 
 * ---------------------------------------------------------------- sink reference
 * 1/6 replica of the standing sink, 20 uA from ib
@@ -25,15 +25,20 @@ xrst3   sst    vss    vss         sky130_fd_pr__res_high_po w=0.69 l=25
 xrst4   sst    vss    vss         sky130_fd_pr__res_high_po w=0.69 l=25
 xrst5   sst    vss    vss         sky130_fd_pr__res_high_po w=0.69 l=25
 
-* signal sink on in, 800 uA at ss_cold with in at 0.55 V
-* 250 ohm, close to the most that keeps 800 uA of range
-xmsk    in     vsink  ssk    vss  sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=6 ad=2.1 as=2.85 pd=1.68 ps=7.28
-xrsk0   ssk    vss    vss         sky130_fd_pr__res_high_po w=5.73 l=25
-xrsk1   ssk    vss    vss         sky130_fd_pr__res_high_po w=5.73 l=25
-xrsk2   ssk    vss    vss         sky130_fd_pr__res_high_po w=5.73 l=25
-xrsk3   ssk    vss    vss         sky130_fd_pr__res_high_po w=5.73 l=25
-xrsk4   ssk    vss    vss         sky130_fd_pr__res_high_po w=5.73 l=25
-xrsk5   ssk    vss    vss         sky130_fd_pr__res_high_po w=5.73 l=25
+* Signal sink on in, 800 uA at ss_cold with in at 0.55 V. 250 ohm, close to
+* the most that keeps 800 uA of range. Ten units of finger and resistor, so
+* that the signal-strength copy is one of them.
+xmsk    in     vsink  ssk    vss  sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=10 ad=2.1 as=2.55 pd=2.8 ps=6.4
+xrsk0   ssk    vss    vss         sky130_fd_pr__res_high_po w=2.85 l=20.8
+xrsk1   ssk    vss    vss         sky130_fd_pr__res_high_po w=2.85 l=20.8
+xrsk2   ssk    vss    vss         sky130_fd_pr__res_high_po w=2.85 l=20.8
+xrsk3   ssk    vss    vss         sky130_fd_pr__res_high_po w=2.85 l=20.8
+xrsk4   ssk    vss    vss         sky130_fd_pr__res_high_po w=2.85 l=20.8
+xrsk5   ssk    vss    vss         sky130_fd_pr__res_high_po w=2.85 l=20.8
+xrsk6   ssk    vss    vss         sky130_fd_pr__res_high_po w=2.85 l=20.8
+xrsk7   ssk    vss    vss         sky130_fd_pr__res_high_po w=2.85 l=20.8
+xrsk8   ssk    vss    vss         sky130_fd_pr__res_high_po w=2.85 l=20.8
+xrsk9   ssk    vss    vss         sky130_fd_pr__res_high_po w=2.85 l=20.8
 
 * ---------------------------------------------------------------- integrator bias
 * 20 uA copy of the replica, then 20:1 and 10:1 steps down to 100 nA
@@ -67,6 +72,41 @@ xcm     o1     vctl               sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * 80 kohm and 2 pF plus the sink gate, about 800 kHz
 xrf     vctl   vsink  vss         sky130_fd_pr__res_high_po w=0.69 l=170
 xcf     vsink  vss                sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* ---------------------------------------------------------------- signal strength
+* rssi sources the signal copy less the standing copy. The standing copy is
+* about 0.7 of 1:10, so the dark reading stays positive whatever the loop's
+* offset current, and the difference mirror never clips.
+xmsc    dif    vsink  ssc    vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrsc    ssc    vss    vss         sky130_fd_pr__res_high_po w=2.85 l=20.8
+xmtc    pst    gst    stc    vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrtca   stc    rtc    vss         sky130_fd_pr__res_high_po w=0.69 l=30
+xrtcb   rtc    vss    vss         sky130_fd_pr__res_high_po w=0.69 l=30
+* standing copy turned round into dif
+xmpt1   pst    pst    ps     vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.4 as=3.4 pd=5.7 ps=5.7
+xmpt2   dif    pst    ps     vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.4 as=3.4 pd=5.7 ps=5.7
+* Difference mirror. Wide, so that its diode leaves dif enough room for the
+* signal copy at ss_cold.
+xmpd1   dif    dif    ps     vdd  sky130_fd_pr__pfet_01v8 w=40 l=1 nf=10 ad=5.6 as=6.8 pd=2.8 ps=11.4
+xmpd2   rssi   dif    ps     vdd  sky130_fd_pr__pfet_01v8 w=40 l=1 nf=10 ad=5.6 as=6.8 pd=2.8 ps=11.4
+* opens in power-down, where vsink is pulled up and the signal copy conducts
+xsps    ps     enb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* ---------------------------------------------------------------- power-down
+* en is the channel's enable line, high while the channel runs
+xmep    enb    en     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmen    enb    en     vss    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Integrator off with o1 low, so that an offset cannot drive vctl down
+* against the pull-ups. gst follows ib down through its filter and is not
+* pulled up, since inr carries no photocurrent. Long holds on o1 and pt keep
+* their leakage well below the 50 nA that the first stage runs on.
+xmhib   ib     enb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmho1   o1     enb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmhpt   pt     en     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The signal sink clamps in with the bias off, in power-down and after a
+* supply ramp until the core runs.
+xmuc    vctl   en     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmus    vsink  en     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * wire loads (estimated)
 cw_in     in     vss  20f
