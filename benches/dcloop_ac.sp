@@ -10,7 +10,8 @@ vdd1   vdd1   0      {vdd}
 iib1   0      ib1    20u
 vin1   in1    0      0.6
 vinr1  inr1   0      0.6
-xd     vdd1   0      sensep sensen in1 inr1 ib1 dcloop
+xd     vdd1   0      sensep sensen in1 inr1 ib1 vdd1 rssi1 dcloop
+rrs1   rssi1  0      10k
 
 * common mode 0.5 V and a unit differential input
 vcm    cm     0      0.5
@@ -32,7 +33,8 @@ vin2   in2    0      0.55
 vinr2  inr2   0      0.6
 vsp2   sp2    0      0.6
 vsn2   sn2    0      0.5
-xr     vdd2   0      sp2 sn2 in2 inr2 ib2 dcloop
+xr     vdd2   0      sp2 sn2 in2 inr2 ib2 vdd2 rssi2 dcloop
+rrs2   rssi2  0      10k
 
 .nodeset v(xd.vctl)=1.0 v(xd.vsink)=1.0 v(xr.vctl)=1.6 v(xr.vsink)=1.6
 

@@ -7,6 +7,7 @@ postamp_ac  post-amplifier gain, bandwidth, noise and bias
 .include ../cells/postamp.spice
 .include ../cells/buffer.spice
 .include ../cells/bias.spice
+.include ../cells/slice.spice
 
 * ---------------------------------------------------------------- supplies and bias
 * Input common mode follows the frontend output, 0.88 V at 1.71 V up to
@@ -17,7 +18,10 @@ vdd     vdd   0     {vdd}
 vddb    vddb  0     {vdd}
 vddr    vddr  0     {vdd}
 vcm     cm    0     {vcm}
-xbias   vddr  0     vb3   vb5   ibpa  ibbf  ibloop  vbp   bias
+xbias   vddr  0     vddr  n1    n2    nv    pv    run   bias
+xslice  vddr  0     vddr  run   n1    n2    nv    pv    ifr   ibp   ibpa  ibbf  ibloop on  slice
+rfr     ifr   0     10k
+rbp     vddr  ibp   100k
 rloop   ibloop 0    10k
 
 * ---------------------------------------------------------------- differential drive, 250 ohm
@@ -35,7 +39,7 @@ xbuf    vddb  0     pap   pan   outp  outn  ibbf  buffer
 cl1     outp  0     150f
 cl2     outn  0     150f
 
-.nodeset v(xbias.n1)=0.64 v(xbias.n2)=0.67 v(xbias.x)=1.11 v(xbias.g)=0.81 v(xbias.y)=0.65
+.nodeset v(n1)=0.64 v(n2)=0.67 v(xbias.x)=1.11 v(xbias.g)=0.81 v(xbias.y)=0.65
 
 .control
 optran 1 1 1 1u 1m 0

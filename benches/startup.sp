@@ -9,14 +9,16 @@ camtia startup: bias current after a fast and a slow supply ramp
 * as initial voltages and kick a dead bias alive.
 .param tramp=1u
 vdd    vdd  0    dc {vdd} pwl(0 0 {tramp} {vdd})
-xdut   vdd  0    in   outp outn camtia
+xdut   vdd  0    in   outp outn en  rssi camtia
+ren    vdd  en   2k
 cpd    vdd  in   200f
 cloadp outp 0    150f
 cloadn outn 0    150f
+rrssi  rssi 0    10k
 
 * live state, tt values at zero photocurrent
 .nodeset v(in)=0.65 v(xdut.inr)=0.65 v(xdut.outs)=0.99 v(xdut.outr)=0.99
-.nodeset v(xdut.vb3)=0.91 v(xdut.xbias.n1)=0.64 v(xdut.xbias.n2)=0.67
+.nodeset v(xdut.xfe.vb3)=0.91 v(xdut.n1)=0.64 v(xdut.n2)=0.67
 .nodeset v(xdut.xbias.x)=1.11 v(xdut.xbias.g)=0.81 v(xdut.xbias.y)=0.65
 .nodeset v(xdut.xloop.vctl)=1.25 v(xdut.xloop.vsink)=1.25
 
@@ -24,15 +26,16 @@ cloadn outn 0    150f
 optran 1 1 1 1u 1m 0
 
 * ---------------------------------------------------------------- live operating point
-* the frontend reference diode of the bias carries the flat current
+* The slice's two ifr copies carry the flat current into the frontend's vb3
+* diode. They are schematic devices, which the extracted frontend's are not.
 op
-let i_live_ua = @m.xdut.xbias.xmr3a.msky130_fd_pr__nfet_01v8[id]*1e6
+let i_live_ua = (@m.xdut.xslice.xmfb.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xslice.xmfv.msky130_fd_pr__pfet_01v8[id])*1e6
 set live = $&i_live_ua
 
 * ---------------------------------------------------------------- 1 us ramp
-save @m.xdut.xbias.xmr3a.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xslice.xmfb.msky130_fd_pr__pfet_01v8[id] @m.xdut.xslice.xmfv.msky130_fd_pr__pfet_01v8[id]
 tran 10n 21u
-let iref = @m.xdut.xbias.xmr3a.msky130_fd_pr__nfet_01v8[id]*1e6
+let iref = (@m.xdut.xslice.xmfb.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xslice.xmfv.msky130_fd_pr__pfet_01v8[id])*1e6
 let late = time ge 19u
 let i_end_fast_ua = mean(iref*late)/mean(late)
 let t_fast_us = vecmax(time*(iref lt 0.9*$live))*1e6 - 1
@@ -42,9 +45,9 @@ set fast = $&t_fast_us
 * ---------------------------------------------------------------- 100 us ramp
 alterparam tramp=100u
 reset
-save @m.xdut.xbias.xmr3a.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xslice.xmfb.msky130_fd_pr__pfet_01v8[id] @m.xdut.xslice.xmfv.msky130_fd_pr__pfet_01v8[id]
 tran 10n 120u
-let iref = @m.xdut.xbias.xmr3a.msky130_fd_pr__nfet_01v8[id]*1e6
+let iref = (@m.xdut.xslice.xmfb.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xslice.xmfv.msky130_fd_pr__pfet_01v8[id])*1e6
 let late = time ge 118u
 let i_end_slow_ua = mean(iref*late)/mean(late)
 let t_slow_us = vecmax(time*(iref lt 0.9*$live))*1e6 - 100
