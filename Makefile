@@ -85,6 +85,7 @@ signoff: build extracted
 blocks: build extracted
 	signoff sim signoff/camtia.toml $(BLOCKS) --corner $(CORNERS) --out build/signoff/blocks $(SIMFLAGS)
 	signoff sim signoff/camtia.toml $(DEVICES) --corner $(CORNERS) --schematic --out build/signoff/devices $(SIMFLAGS)
+	signoff sim signoff/modes.toml slice_off --corner $(CORNERS) --out build/signoff/array-cases $(SIMFLAGS)
 
 # ---------------------------------------------------------------- offset at zero photocurrent, outside CI
 offset-zero: build extracted
