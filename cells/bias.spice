@@ -35,6 +35,9 @@ xmsub   su     vss    su1    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as
 * run. A diode in a slice would restart the injector whenever a channel
 * powers down.
 xmsd    su     nv     vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+* Holds su up through a supply ramp, before the weak pull-up conducts, so
+* that run stays low until nv releases the start-up. Bottom plate on vdd.
+xcsu    su     vdd                sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xmsi    n2     su     si     vss  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
 * injector held off while en is low
 xssi    si     en     vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
