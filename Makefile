@@ -16,7 +16,7 @@ SIMFLAGS  := $(if $(JOBS),-j $(JOBS))
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build check test signoff blocks offset-zero recovery overload plots crossings layout extracted \
+.PHONY: all build check test signoff blocks offset-zero recovery overload plots rssi-plot crossings layout extracted \
         model-fit model-corners eye-model linearity-model
 
 # ---------------------------------------------------------------- main job
@@ -103,6 +103,13 @@ overload: build extracted
 plots: eye-model linearity-model
 	python3 scripts/plots.py build/signoff/camtia --model-eye $(RECORDS)/eye-model/eye_clean.dat \
 	  --model-thd $(RECORDS)/linearity-model/thd.dat
+
+# ---------------------------------------------------------------- signal-strength plot, outside CI
+# The rssi bench at the five corners with the row's 30 samples each. The drawn
+# frontend trails its schematic, so the run is on the schematic.
+rssi-plot: build
+	signoff sim signoff/modes.toml rssi --corner $(CORNERS) --schematic --out build/signoff/rssi $(SIMFLAGS)
+	python3 scripts/plots.py --rssi build/signoff/rssi
 
 # ---------------------------------------------------------------- crossings, outside CI
 crossings: build extracted

@@ -75,22 +75,39 @@ xcf     vsink  vss                sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * ---------------------------------------------------------------- signal strength
 * rssi sources the signal copy less the standing copy. The standing copy is
-* about 0.7 of 1:10, so the dark reading stays positive whatever the loop's
-* offset current, and the difference mirror never clips.
-xmsc    dif    vsink  ssc    vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xrsc    ssc    vss    vss         sky130_fd_pr__res_high_po w=2.85 l=20.8
-xmtc    pst    gst    stc    vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xrtca   stc    rtc    vss         sky130_fd_pr__res_high_po w=0.69 l=30
-xrtcb   rtc    vss    vss         sky130_fd_pr__res_high_po w=0.69 l=30
+* 0.7 of the signal copy's ratio, so the dark reading stays positive whatever
+* the loop's offset current, and the difference mirror never clips.
+* Two units of the sink at 1:5, the 2:1 mirror below making 1:10. One unit's
+* threshold mismatch alone gave 1.3% sigma of gain at 50 uA.
+xmsc    dif    vsink  ssc    vss  sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=2 ad=0.42 as=0.87 pd=0.56 ps=4.16
+xrsc0   ssc    vss    vss         sky130_fd_pr__res_high_po w=2.85 l=20.8
+xrsc1   ssc    vss    vss         sky130_fd_pr__res_high_po w=2.85 l=20.8
+* standing copy, 0.84 of a standing unit at its current density
+xmtc    pst    gst    stc    vss  sky130_fd_pr__nfet_01v8 w=2.1 l=0.5 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xrtc    stc    vss    vss         sky130_fd_pr__res_high_po w=0.69 l=30
 * standing copy turned round into dif
 xmpt1   pst    pst    ps     vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.4 as=3.4 pd=5.7 ps=5.7
 xmpt2   dif    pst    ps     vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.4 as=3.4 pd=5.7 ps=5.7
-* Difference mirror. Wide, so that its diode leaves dif enough room for the
-* signal copy at ss_cold.
-xmpd1   dif    dif    ps     vdd  sky130_fd_pr__pfet_01v8 w=40 l=1 nf=10 ad=5.6 as=6.8 pd=2.8 ps=11.4
-xmpd2   rssi   dif    ps     vdd  sky130_fd_pr__pfet_01v8 w=40 l=1 nf=10 ad=5.6 as=6.8 pd=2.8 ps=11.4
+* Difference mirror, 2:1. Its gate is driven by the amplifier below, not by
+* its drain, so dif is free of the pfet threshold. L of 4 um and 240 um^2
+* per unit hold the gain to 0.5% sigma, and Vsg stays under 1.5 V at 110 uA
+* at ss_cold.
+xmpd1   dif    gd     ps     vdd  sky130_fd_pr__pfet_01v8 w=120 l=4 nf=12 ad=16.8 as=19.8 pd=3.36 ps=23.96
+xmpd2   rssi   gd     ps     vdd  sky130_fd_pr__pfet_01v8 w=60 l=4 nf=6 ad=8.4 as=11.4 pd=1.68 ps=22.28
+* Amplifier holding dif at inr, so the signal copy sees the sink's own drain
+* voltage at every corner. The sink sits near the edge of saturation, and a
+* diode-connected mirror left dif 0.28 V below in at ss_cold and 0.42 V above
+* it at ff_hot. inr takes only a gate, which the replica side can spare.
+xmra    gd     inr    vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrb    ga     dif    vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmla    ga     ga     ps     vdd  sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlb    gd     ga     ps     vdd  sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Miller compensation across xmpd1, 2 pF and 50 kohm. The loop crosses at
+* 0.4 to 1 MHz with 97 deg or more of phase margin at the five corners.
+xrz     gd     cz     vss         sky130_fd_pr__res_high_po w=0.35 l=52
+xcc     cz     dif                sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * opens in power-down, where vsink is pulled up and the signal copy conducts
-xsps    ps     enb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xsps    ps     enb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.8 as=4.3 pd=1.12 ps=11.72
 
 * ---------------------------------------------------------------- power-down
 * en is the channel's enable line, high while the channel runs

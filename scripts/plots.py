@@ -3,13 +3,16 @@
 # plots.py  datasheet plots from a signoff run
 # ------------------------------------------------------------------------------
 """Usage: plots.py [RUN] [--out FOLDER] [--model-eye FILE] [--model-thd FILE]
+       plots.py --rssi RUN [--out FOLDER]
 
 RUN is the output folder of a signoff run of camtia.toml (default
 build/signoff/camtia). A model eye is a file of time (s) and differential
 output (V) made with the stimulus of eye.sp, and a model THD curve a file of
-pk-pk input (uA) and THD (%), each with an optional first line of names. Every
-file is read before anything is drawn, and a missing or garbled one stops the
-script with exit code 1.
+pk-pk input (uA) and THD (%), each with an optional first line of names. With
+--rssi, RUN is a run of the rssi bench of modes.toml at the five corners, with
+or without mismatch samples, and only rssi.png is drawn. Every file is read
+before anything is drawn, and a missing or garbled one stops the script with
+exit code 1.
 """
 
 import argparse
@@ -23,6 +26,7 @@ matplotlib.use("Agg")
 
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
@@ -130,6 +134,41 @@ def read_columns(path, count=2):
     return data.T
 
 
+def rssi_folders(run, corner):
+    """Run folders of the rssi bench at one corner: the nominal one, else its samples in order."""
+    nominal = bench_folder(run, "rssi", corner)
+    if nominal.is_dir():
+        return [nominal]
+    samples = []
+    for path in nominal.parent.glob(f"{corner}_sample_*"):
+        match = re.fullmatch(rf"{corner}_sample_(\d+)", path.name)
+        if match and path.is_dir():
+            samples.append((int(match[1]), path))
+    if not samples:
+        raise measure.MeasureError(f"{nominal}: no such folder, nor any {corner}_sample_N beside it")
+    return [path for _, path in sorted(samples)]
+
+
+def rssi_curves(run):
+    """{corner: (photocurrent in uA, rssi in uA with one row a run)} of the rssi bench."""
+    curves = {}
+    for corner in CORNERS:
+        current, values = None, []
+        for folder in rssi_folders(run, corner):
+            path = folder / "rssi.dat"
+            scale, (value,) = measure.named_traces(path, ("rssi_ua",))
+            if scale[0] != 0:
+                raise measure.MeasureError(f"{path}: the sweep does not start in the dark")
+            if value[0] <= 0:
+                raise measure.MeasureError(f"{path}: a dark reading at or below zero")
+            if current is not None and (len(scale) != len(current) or np.any(scale * 1e6 != current)):
+                raise measure.MeasureError(f"{path}: swept over other photocurrents than the first {corner} run")
+            current = scale * 1e6
+            values.append(value)
+        curves[corner] = current, np.array(values)
+    return curves
+
+
 def model_thd(path):
     level, figure = read_columns(path)
     if level[0] <= 0 or np.any(figure < 0):
@@ -152,6 +191,13 @@ def save(figure, path):
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
+
+
+def palette(path, colours=64):
+    """Rewrite a PNG with a palette of colours, which keeps many anti-aliased diagonals small."""
+    with Image.open(path) as image:
+        flat = image.convert("RGB").quantize(colors=colours)
+    flat.save(path, optimize=True)
 
 
 def draw_transimpedance(curves, source, path):
@@ -202,6 +248,26 @@ def draw_thd(curves, source, path):
     save(figure, path)
 
 
+def draw_rssi(curves, source, path):
+    count = max(len(values) for _, values in curves.values())
+    shown = f"mean of {count} mismatch samples a corner" if count > 1 else "no mismatch"
+    figure, (axes,) = new_figure(f"Signal-strength output into 10 kohm, {shown}", source)
+    for corner, (current, values) in curves.items():
+        dark = values[:, 0]
+        label = f"{corner}, dark {dark.min():.1f} to {dark.max():.1f} uA" if len(dark) > 1 else f"{corner}, dark {dark[0]:.1f} uA"
+        axes.plot(current, values.mean(axis=0), color=COLOURS[corner], linewidth=1, label=label)
+        axes.plot(np.zeros(len(dark)), dark, linestyle="none", marker="o", markersize=3, color=COLOURS[corner])
+    axes.set_xlabel("Average photocurrent (uA)")
+    axes.set_ylabel("rssi (uA)")
+    axes.set_xlim(left=-10)
+    axes.set_ylim(bottom=0)
+    volts = axes.secondary_yaxis("right", functions=(lambda ua: ua * 0.01, lambda v: v * 100))
+    volts.set_ylabel("V(rssi) (V)")
+    axes.legend(fontsize=8, loc="lower right", title="dots: dark readings", title_fontsize=8)
+    save(figure, path)
+    palette(path)
+
+
 # ---------------------------------------------------------------- main
 
 def main(argv=None):
@@ -210,8 +276,11 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "doc"))
     parser.add_argument("--model-eye", help="time (s) and differential output (V) of the model")
     parser.add_argument("--model-thd", help="pk-pk input (uA) and THD (%%) of the model")
+    parser.add_argument("--rssi", action="store_true", help="RUN is a run of modes.toml's rssi bench; draw rssi.png only")
     args = parser.parse_args(argv)
     run = Path(args.run)
+    if args.rssi:
+        return main_rssi(run, Path(args.out))
 
     # read everything first, so that a bad file leaves no plot behind
     try:
@@ -241,6 +310,20 @@ def main(argv=None):
     draw_thd(thd, thd_source, out / "thd.png")
     for name in ("transimpedance", "noise", "eye", "thd"):
         print(f"wrote {out / name}.png")
+    return 0
+
+
+def main_rssi(run, out):
+    try:
+        if not (run / "spec").is_dir():
+            raise measure.MeasureError(f"{run}: no spec folder, so not the output of a signoff run")
+        curves = rssi_curves(run)
+    except measure.MeasureError as error:
+        print(f"error: {error}")
+        return 1
+    out.mkdir(parents=True, exist_ok=True)
+    draw_rssi(curves, f"{run}/spec/rssi/{{{','.join(CORNERS)}}}*/rssi.dat", out / "rssi.png")
+    print(f"wrote {out / 'rssi.png'}")
     return 0
 
 

@@ -144,3 +144,59 @@ def test_missing_run_folder(tmp_path, capsys):
 
 def test_missing_model_file(run, tmp_path, capsys):
     assert plots.main([str(run), "--out", str(tmp_path / "doc"), "--model-thd", str(tmp_path / "absent.dat")]) == 1
+
+
+# ---------------------------------------------------------------- signal strength
+
+@pytest.fixture
+def rssi_run(tmp_path):
+    """A run of the rssi bench, with samples 1, 2 and 10 at tt and a nominal run elsewhere."""
+    run = tmp_path / "modes"
+    current = np.linspace(0, 500e-6, 11)
+    for number, corner in enumerate(plots.CORNERS):
+        folders = {f"tt_sample_{sample}": sample for sample in (10, 1, 2)} if corner == "tt" else {corner: 0}
+        for folder, sample in folders.items():
+            dark = 3.0 + number + 0.1 * sample
+            write_columns(run / "spec" / "rssi" / folder / "rssi.dat", ("i-sweep", "rssi_ua"), current, dark + current * 1e5)
+    return run
+
+
+def test_rssi_known_curves(rssi_run):
+    curves = plots.rssi_curves(rssi_run)
+    assert list(curves) == list(plots.CORNERS)
+    current, values = curves["tt"]
+    assert current[4] == pytest.approx(200) and values.shape == (3, 11)
+    assert list(values[:, 0]) == pytest.approx([3.1, 3.2, 4.0])
+    current, values = curves["ff_hot"]
+    assert values.shape == (1, 11) and values[0, 10] == pytest.approx(57.0)
+
+
+def test_rssi_plot_written(rssi_run, tmp_path, capsys):
+    out = tmp_path / "doc"
+    assert plots.main(["--rssi", str(rssi_run), "--out", str(out)]) == 0
+    width, height = png_size(out / "rssi.png")
+    assert 600 <= width <= 800 and height > 300
+    assert (out / "rssi.png").stat().st_size < 60_000
+    assert not (out / "eye.png").exists()
+
+
+def test_rssi_missing_corner_draws_nothing(rssi_run, tmp_path, capsys):
+    shutil.rmtree(rssi_run / "spec" / "rssi" / "ss_hot")
+    out = tmp_path / "doc"
+    assert plots.main(["--rssi", str(rssi_run), "--out", str(out)]) == 1
+    assert "ss_hot_sample_N" in capsys.readouterr().out
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("text", [
+    " i-sweep rssi_ua\n 0 3.0\n 5e-05 8.0x\n",
+    " time vdiff\n 0 3.0\n 5e-05 8.0\n",
+    " i-sweep rssi_ua\n 5e-05 8.0\n 1e-04 13.0\n",
+    " i-sweep rssi_ua\n 0 -0.2\n 5e-05 4.8\n",
+])
+def test_rssi_garbled_file_draws_nothing(rssi_run, tmp_path, capsys, text):
+    (rssi_run / "spec" / "rssi" / "tt_sample_2" / "rssi.dat").write_text(text)
+    out = tmp_path / "doc"
+    assert plots.main(["--rssi", str(rssi_run), "--out", str(out)]) == 1
+    assert capsys.readouterr().out.startswith("error:")
+    assert not out.exists()

@@ -135,7 +135,7 @@ The project needs the tools below on PATH, with the SKY130 PDK (sky130A) under
 | ngspice 45 | every bench |
 | Magic and Netgen | the layout script, and signoff's DRC, LVS and extraction |
 | OpenVAF | compiles the Verilog-A model (model/camtia.va) for ngspice |
-| Python 3.11 with NumPy and Matplotlib | the post scripts of the benches, the model's fits and the datasheet plots |
+| Python 3.11 with NumPy, Matplotlib and Pillow | the post scripts of the benches, the model's fits and the datasheet plots |
 | pytest | tests of the measurement code |
 | KLayout's Python module ($PYTHON_EXE) | the layout picture only |
 
@@ -171,6 +171,7 @@ root, which CI runs first.
 | `make eye-model` | the PRBS7 eye on the model at tt, without and with its input noise as a seeded PWL |
 | `make linearity-model` | THD against input amplitude on the model at tt, to the 3% point |
 | `make plots` | the plots of doc/ (transimpedance, noise, eye, THD) from the run of camtia.toml that `make check` leaves in build/signoff/camtia, with the two model records |
+| `make rssi-plot` | the rssi bench of modes.toml at the five corners with 30 samples each, on the schematic, and doc/rssi.png from it |
 | `make crossings` | block, channel and offset benches at the crossing corners, rewriting doc/crossings_figures.rst |
 | `make layout`, `make extracted` | the GDS of the three drawn blocks, and their extracted netlists with joined fingers |
 
