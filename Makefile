@@ -105,12 +105,11 @@ plots: eye-model linearity-model
 	python3 scripts/plots.py build/signoff/camtia --model-eye $(RECORDS)/eye-model/eye_clean.dat \
 	  --model-thd $(RECORDS)/linearity-model/thd.dat
 
-# ---------------------------------------------------------------- signal-strength plot, outside CI
-# The rssi bench at the five corners with the row's 30 samples each. The drawn
-# frontend trails its schematic, so the run is on the schematic.
-rssi-plot: build
-	signoff sim signoff/modes.toml rssi --corner $(CORNERS) --schematic --out build/signoff/rssi $(SIMFLAGS)
-	python3 scripts/plots.py --rssi build/signoff/rssi
+# ---------------------------------------------------------------- signal-strength plot
+# The curves come from the last signoff run of modes.toml (make check), the
+# rssi bench at the five corners with the row's 30 samples each.
+rssi-plot: $(PYTHONENV)
+	python3 scripts/plots.py --rssi build/signoff/modes
 
 # ---------------------------------------------------------------- crossings, outside CI
 crossings: build extracted

@@ -171,7 +171,7 @@ root, which CI runs first.
 | `make eye-model` | the PRBS7 eye on the model at tt, without and with its input noise as a seeded PWL |
 | `make linearity-model` | THD against input amplitude on the model at tt, to the 3% point |
 | `make plots` | the plots of doc/ (transimpedance, noise, eye, THD) from the run of camtia.toml that `make check` leaves in build/signoff/camtia, with the two model records |
-| `make rssi-plot` | the rssi bench of modes.toml at the five corners with 30 samples each, on the schematic, and doc/rssi.png from it |
+| `make rssi-plot` | doc/rssi.png from the rssi bench of the run of modes.toml that `make check` leaves in build/signoff/modes (five corners, 30 samples each) |
 | `make crossings` | block, channel and offset benches at the crossing corners, rewriting doc/crossings_figures.rst |
 | `make layout`, `make extracted` | the GDS of the three drawn blocks, and their extracted netlists with joined fingers |
 
