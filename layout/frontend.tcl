@@ -1,11 +1,11 @@
 # ------------------------------------------------------------------------------
-# frontend.tcl  drawn input RGC, replica RGC and dummy photodiode
+# frontend.tcl  drawn RGC pair, dummy photodiode and local references
 # ------------------------------------------------------------------------------
 # Run from the project's root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/frontend.tcl
 
 # ---------------------------------------------------------------- halves
-# Each device of cells/frontend.spice is drawn as two equal halves in
+# Each matched device of cells/frontend.spice is drawn as two equal halves in
 # parallel, A for the signal device and B for its replica.  A quad is a 2 x 2
 # cross-quad (A B over B A), a row is A B B A.  Rows and quads carry a shorted
 # dummy at both ends, except M4, whose four halves sit in isolated p-wells of
@@ -19,34 +19,88 @@
 #   r1    res    1.41  2.58   1  row
 #   mb    pfet   5.0   1.0   36  quad
 #   c1    mim    30    21.6   1  row
+#
+# The local references, the enable inverter and the switches are drawn whole,
+# each as its own device of the schematic.
+#   device              kind   w     l      nf  place
+#   XMR3a, XMR3b        nfet   2.0   1.0     1  M3 quad, top left and bottom right
+#   XMP9                pfet   5.0   1.0     3  XMB quad, left of the top row
+#   XMH, XMHr           nfet   0.42  0.15    1  both ends of the R1 row
+#   XMUbp, XMEp         pfet   1.0   0.15    1  left column, above XMP9
+#   XMEn, XMDfr, XMDb3  nfet   0.5   0.15    1  left column, above XMP9
+#   XR3a to XR3d        res    0.69  26.75   1  left column
+#   XR5                 res    0.69  20      1  beside the left vss rail at M4
+#   XC3a to XC3c        mim    25    25      1  left of the left vss rail
+#   XC3d                mim    25    25      1  right of the right vss rail, mirrored
+#   XCbp                mim    30    30      1  right of the right vss rail, above XMB
 
 # ---------------------------------------------------------------- currents
-# Worst DC current of the five corners (frontend_op on the schematic, ff_hot in
-# brackets): M1 and M4 515 uA (498), M3 398 uA (383), XMB and M2 182 uA (182),
-# vdd 1.36 mA at ff_hot.  Each half carries half of its device.  The kit's
-# figures at Tj = 90 C: met1 and met2 2.8 mA/um, met3 and met4 6.8 mA/um,
-# mcon 0.36 mA, via1 0.29 mA, via2 and via3 0.48 mA a cut.
+# Worst DC current of the five corners (frontend_op on the schematic): M1 and
+# M4 555 uA, M3 440 uA, XMB and M2 183 uA, XMR3a and XMR3b 29 uA each, XMP9
+# 7.8 uA.  The inverter, the pull-up, the pull-downs and the holds carry
+# leakage only, under 0.1 uA.  Each half carries half of its device.  The
+# kit's figures at Tj = 90 C: met1 and met2 2.8 mA/um, met3 and met4
+# 6.8 mA/um, mcon 0.36 mA, via1 0.29 mA, via2 and via3 0.48 mA a cut.
 #
-#   path                               current   drawn             load
-#   strip mcon, M1 and M4 inner strip  64 uA     14 cuts            1%
-#   strip mcon, M3 inner strip         50 uA     5 cuts             3%
-#   strip via1, M1 inner strip         57 uA     1 cut             20%
-#   strip via1, M4 inner strip         64 uA     1 cut             22%
-#   strip via1, M3 inner strip         50 uA     1 cut             17%
-#   strip via1, XMB and M2             8 uA      1 cut              3%
-#   half line met2 (outs, in)          258 uA    0.3 um            31%
-#   half line to trunk via2            258 uA    2 cuts            27%
-#   trunk met3 (outs, in, g1)          515 uA    0.4 um            19%
-#   supply line met2, M4 half (vdd)    258 uA    0.4 um            23%
-#   supply line to rail via2           258 uA    2 cuts            27%
-#   vdd rail met3, one side            0.70 mA   1.0 um            10%
-#   vss rail met3, one side            0.58 mA   1.0 um             9%
-#   vss strap met2 (R1 ring line)      0.58 mA   0.4 um            52%
-#   vss strap to rail via2             0.58 mA   2 cuts            60%
-#   vdd strap met2 (M5 supply line)    0.70 mA   0.4 um            63%
-#   vdd strap to rail via2             0.70 mA   2 cuts            73%
-#   vdd strap met4 (under C1)          0.70 mA   0.8 um            13%
-#   vdd strap to rail via3             0.70 mA   4 cuts            36%
+#   path                                 current   drawn             load
+#   strip mcon, M1 and M4 inner strip    69 uA     14 cuts            1%
+#   strip mcon, M3 inner strip           55 uA     5 cuts             3%
+#   strip mcon, XMR3a and XMR3b          29 uA     5 cuts             2%
+#   strip via1, M1 inner strip           62 uA     1 cut             21%
+#   strip via1, M4 inner strip           69 uA     1 cut             24%
+#   strip via1, M3 inner strip           55 uA     1 cut             19%
+#   strip via1, XMR3a and XMR3b          29 uA     1 cut             10%
+#   strip via1, XMB, M2 and XMP9         8 uA      1 cut              3%
+#   half line met2 (outs, in)            278 uA    0.3 um            33%
+#   half line to trunk via2              278 uA    2 cuts            29%
+#   trunk met3 (outs, in, g1)            555 uA    0.4 um            20%
+#   ifr line met2, port to XMR3a         58 uA     0.3 um             7%
+#   ifr drain vias, XMR3a and XMR3b      29 uA     1 cut each        10%
+#   ifr met4 across to XMR3b             29 uA     0.3 um             1%
+#   ibp line met2, port to XMP9          8 uA      0.3 um             1%
+#   supply line met2, M4 half (vdd)      278 uA    0.4 um            25%
+#   supply line to rail via2             278 uA    2 cuts            29%
+#   supply line met2, M3 half, XMR3      249 uA    0.4 um            22%
+#   supply line to rail via2             249 uA    2 cuts            26%
+#   vdd rail met3, below the port        1.48 mA   1.0 um            22%
+#   vss rail met3, beside the port       1.30 mA   1.0 um            19%
+#   vss strap met2 (R1 ring line)        0.65 mA   0.4 um            58%
+#   vss strap to rail via2               0.65 mA   2 cuts            68%
+#   vdd strap met2 (M5 supply line)      0.24 mA   0.4 um            22%
+#   vdd strap to rail via2               0.24 mA   2 cuts            25%
+#   vdd strap met4 (under C1)            0.50 mA   0.8 um             9%
+#   vdd strap to rail via3               0.50 mA   4 cuts            26%
+#
+# Supply paths at ff_hot (vdd 1.48 mA, vss 1.30 mA), with met1 and met2 at
+# 0.125 ohm a square, met3 and met4 at 0.047, mcon 9.3 ohm, via1 4.5, via2
+# and via3 3.41 ohm a cut.  The two vdd straps share the right rail's 0.74 mA
+# by their resistance.  Each drop runs from the port to the device's strips,
+# from a solve of the rails, straps and lines with every strip as its load;
+# a line's resistance runs from its rail to its farthest strip.
+#   path                               current   ohm    drop (mV)
+#   vdd rail met3 left, port to C1     1.48 mA    6.5    0 to 4.8
+#   vdd strap met2 (M5 supply line)    0.24 mA   45.9    11.1 across
+#   vdd strap met4 (under C1)          0.50 mA    9.7    4.8 across
+#   vdd rail met3 right                0.74 mA    6.6    9.6 to 11.6
+#   M4 half line, left                 278 uA    26.1    6.4 to 7.4
+#   M4 half line, right                278 uA    26.1    17.0 to 17.4
+#   XMB half line, left                92 uA     26.8    4.2 to 5.5
+#   XMB half line, right               92 uA     26.8    11.0 to 11.8
+#   XMP9 on the XMB top-left line      7.8 uA     8.8    4.2 to 4.3
+#   vss rail met3 left, port to strap  1.30 mA    2.5    0 to 2.5
+#   vss strap met2 (R1 ring line)      0.65 mA   21.5    14.0 across
+#   vss rail met3 right                0.65 mA    3.7    16.5 to 17.3
+#   M3 half line, left                 249 uA    15.8    2.1 to 3.5
+#   M3 half line, right                249 uA    15.8    18.1 to 19.4
+#   XMR3a on the M3 top-left line      29 uA      9.1    2.1
+#   XMR3b on the M3 bottom-right line  29 uA      9.1    18.1
+#   M2 half line, left                 92 uA     14.6    2.2 to 2.7
+#   M2 half line, right                92 uA     14.6    17.2 to 17.7
+# The right-hand rails still reach their ports through the straps, so the
+# local diodes see their copies only in part.  XMP9 sits 4.3 mV below the vdd
+# port against 8.3 mV for the mean XMB source, which leaves the booster about
+# 4 mV short of the diode's gate drive.  The vb3 diode pair (10.1 mV mean)
+# sits 1.1 mV below the mean M3 source (11.2 mV).
 set wline   0.3
 set wsupply 0.4
 set wtrunk  0.4
@@ -93,7 +147,8 @@ proc geometry {cell} {
       set key ring
     } elseif {$d - $b > 1.0 && $c - $a > 1.0} {
       set key heads
-    } elseif {$d - $b > $c - $a} {
+    } elseif {$d - $b > $c - $a + 0.01} {
+      # a square gate contact can read a hair taller than wide after scaling
       set key strips
     } elseif {$b > 0} {
       set key top
@@ -147,6 +202,45 @@ proc innerstrip {cell x0} {
   set strips [dict get $::shapes($cell) strips]
   set r [expr {$x0 < 0 ? [lindex $strips end] : [lindex $strips 0]}]
   expr {$x0 + ([lindex $r 0] + [lindex $r 2]) / 2.0}
+}
+
+# x of strip i, y of the top gate contacts
+proc strip_x {cell x0 i} {
+  set r [lindex [dict get $::shapes($cell) strips] $i]
+  expr {$x0 + ([lindex $r 0] + [lindex $r 2]) / 2.0}
+}
+proc pad_y {cell y0} {
+  set r [lindex [dict get $::shapes($cell) top] 0]
+  expr {$y0 + ([lindex $r 1] + [lindex $r 3]) / 2.0}
+}
+
+# heights of a resistor's two heads from its centre, bottom first
+proc head_ys {cell} {
+  lmap r [lsort -real -index 1 [rects $cell xpolycontact]] { expr {([lindex $r 1] + [lindex $r 3]) / 400.0} }
+}
+
+# via1 up to via2 or via3 at one point; the metal3 between via2 and via3
+# needs its minimum area
+proc stack {x y {top 3}} {
+  v1 $x $y
+  v2 $x $y
+  if {$top > 2} {
+    v3 $x $y
+    paint_um metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+  }
+}
+
+# source strip i tied on metal1 to the ring below it
+proc ring_tie {cell x0 y0 i} {
+  set r [lindex [dict get $::shapes($cell) strips] $i]
+  vline metal1 [strip_x $cell $x0 $i] [ringy $cell $y0] [expr {$y0 + [lindex $r 1] + 0.1}] 0.23
+}
+
+# a cell mirrored left to right about its centre
+proc place_flipped {cell x y} {
+  box [u $x] [u $y] [u $x] [u $y]
+  getcell $cell h child 0 0
+  select clear
 }
 
 # Metal1 bars over the gate contacts of each row, drawn out to x.  With yvia a
@@ -254,6 +348,15 @@ set mb  [generate pfet 5.0 1.0 36]
 set mbd [generate pfet 5.0 1.0 2]
 set c1  [makecell mim 30 21.6 1]
 set cpd [makecell mim 10 10 1]
+set mr3 [generate nfet 2.0 1.0 1]
+set mp9 [generate pfet 5.0 1.0 3]
+set hold [generate nfet 0.42 0.15 1]
+set switchn [generate nfet 0.5 0.15 1]
+set switchp [generate pfet 1.0 0.15 1]
+set r3  [generate res 0.69 26.75 1]
+set r5  [generate res 0.69 20 1]
+set c3  [makecell mim 25 25 1]
+set cbp [makecell mim 30 30 1]
 load frontend
 
 # ---------------------------------------------------------------- rows (y of centres)
@@ -300,7 +403,7 @@ vline metal1 0 [lindex $bars 1] [lindex $bars 0] 0.26
 v1 0 [lindex $bars 0]
 v2 0 [lindex $bars 0]
 vline metal3 0 [expr {[lindex $bars 0] - 0.2}] [expr {[lindex $bars 0] + 1.6}] $wtrunk
-set port(vb5) [list 0 [expr {[lindex $bars 0] + 1.2}]]
+set yvb5 [expr {[lindex $bars 0] + 1.2}]
 # vdd 0 (no DC in M5); the line also straps the two vdd rails
 set xd [expr {[lindex $halves end 1] + 2 * [halfwidth $m5] + $hgap}]
 v1 -$xd $ysup
@@ -337,14 +440,14 @@ foreach h $halves {
   hline metal2 $post [trunk_x g4 $side] $yg $wline
   v2 [trunk_x g4 $side] $yg
 
-  # outs 258 uA a half: 0.3 um met2, 2 via2 cuts to the trunk
+  # outs 278 uA a half: 0.3 um met2, 2 via2 cuts to the trunk
   lassign [strip_vias $m4 $x 0 $ys] xa xb
   hline metal2 [least $xa [trunk_x outs $side]] [most $xb [trunk_x outs $side]] $ys $wline
   v2 [trunk_x outs $side] $ys 1 2
   set xi [innerstrip $m4 $x]
   vline metal1 $xi [expr {[ringy $m4 $y] - 0.1}] [expr {$y + [lindex [dict get $::shapes($m4) strips] 0 1]}] 0.23
 
-  # vdd 258 uA a half: 0.4 um met2 to the rail, 2 via2 cuts
+  # vdd 278 uA a half: 0.4 um met2 to the rail, 2 via2 cuts
   lassign [strip_vias $m4 $x 1 $yd] xa xb
   set rail [expr {$x < 0 ? -$xvdd : $xvdd}]
   hline metal2 [least $xa $rail] [most $xb $rail] $yd $wsupply
@@ -377,7 +480,7 @@ foreach h $halves {
   set yd [expr {$y + $dd}]; set ys [expr {$y + $ds}]; set yg [expr {$y + $dg}]
   set post [expr {$x - $inward * ([halfwidth $m1] + 0.35)}]
 
-  # outs, in 258 uA a half: 0.3 um met2, 2 via2 cuts
+  # outs, in 278 uA a half: 0.3 um met2, 2 via2 cuts
   lassign [strip_vias $m1 $x 1 $yd] xa xb
   hline metal2 [least $xa [trunk_x outs $side]] [most $xb [trunk_x outs $side]] $yd $wline
   v2 [trunk_x outs $side] $yd 1 2
@@ -418,12 +521,12 @@ foreach h $halves {
   set rail [expr {$x < 0 ? -$xvss : $xvss}]
   set xd [expr {$x < 0 ? $x - [halfwidth $m3] - $hgap - [halfwidth $m3d] : $x + [halfwidth $m3] + $hgap + [halfwidth $m3d]}]
 
-  # in 199 uA a half: 0.3 um met2, 2 via2 cuts
+  # in 220 uA a half: 0.3 um met2, 2 via2 cuts
   lassign [strip_vias $m3 $x 1 $yd] xa xb
   hline metal2 [least $xa [trunk_x in $side]] [most $xb [trunk_x in $side]] $yd $wline
   v2 [trunk_x in $side] $yd 1 2
 
-  # vss 199 uA a half: 0.4 um met2 to the rail, 2 via2 cuts
+  # vss 220 uA a half, 249 uA with XMR3a or XMR3b: 0.4 um met2 to the rail, 2 via2 cuts
   lassign [strip_vias $m3 $x 0 $ys] xa xb
   hline metal2 [least $xa $rail] [most $xb $rail] $ys $wsupply
   v2 $rail $ys 1 2
@@ -444,7 +547,6 @@ foreach y [list $y3t $y3b] {
   lappend vb3_levels $yb
 }
 vline metal3 0 [expr {[lindex $vb3_levels 1] - 0.2}] [expr {[lindex $vb3_levels 0] + 0.2}] $wtrunk
-set port(vb3) [list 0 [expr {([lindex $vb3_levels 0] + [lindex $vb3_levels 1]) / 2.0}]]
 
 # ---------------------------------------------------------------- M2, M2r (quad)
 # drains (g1) on the inner strips, sources and ring on vss outwards, gate (in)
@@ -511,7 +613,7 @@ foreach net {g1 c1} {
 }
 lappend g1_levels $level(g1,A) $level(g1,B)
 set top(c1) [most $level(c1,A) $level(c1,B)]
-# vss ring line, which also straps the two vss rails (0.58 mA at most): 0.4 um met2, 2 via2 cuts
+# vss ring line, which also straps the two vss rails (0.65 mA): 0.4 um met2, 2 via2 cuts
 set ry [ringy $r1 $yr]
 set xd [expr {[lindex $xs end] + 2 * [halfwidth $r1] + $hgap}]
 v1 -$xd $ry
@@ -519,6 +621,26 @@ v1 $xd $ry
 hline metal2 -$xvss $xvss $ry $wsupply
 v2 -$xvss $ry 1 2
 v2 $xvss $ry 1 2
+set yr1ring $ry
+
+# XMH and XMHr, mirrored beside the row: each drain ends its own g1 line, the
+# source runs down to the vss ring line
+set xh [expr {[lindex $xs end] + 3 * [halfwidth $r1] + 2 * $hgap + [halfwidth $hold]}]
+set strip [lindex [dict get $shapes($hold) strips] 0]
+set holds {}
+foreach side {A B} x [list -$xh $xh] end [list [lindex $xs 0] [lindex $xs end]] {
+  set y [expr {$level(g1,$side) - ([lindex $strip 1] + [lindex $strip 3]) / 2.0}]
+  place_at $hold $x $y h $side
+  set xdrain  [strip_x $hold $x [expr {$x < 0}]]
+  set xsource [strip_x $hold $x [expr {$x > 0}]]
+  hline metal2 $end $xdrain $level(g1,$side) $wline
+  v1 $xdrain $level(g1,$side)
+  vline metal1 $xsource $ry [expr {$y + [lindex $strip 1] + 0.1}] 0.23
+  v1 $xsource $ry
+  # gate via 0.1 um above the contact, so its pad clears the strips by 0.14 um
+  v1 $x [expr {[pad_y $hold $y] + 0.1}]
+  lappend holds $x [expr {[pad_y $hold $y] + 0.1}]
+}
 
 # ---------------------------------------------------------------- XMB, XMBr (quad)
 # drains (g1) on the inner strips, sources and n-tap ring on vdd outwards,
@@ -563,7 +685,6 @@ foreach y [list $ybt $ybb] {
   lappend vbp_levels $yb
 }
 vline metal3 0 [expr {[lindex $vbp_levels 1] - 0.2}] [expr {[lindex $vbp_levels 0] + 0.2}] $wtrunk
-set port(vbp) [list 0 [expr {([lindex $vbp_levels 0] + [lindex $vbp_levels 1]) / 2.0}]]
 
 # ---------------------------------------------------------------- C1, C1r (row of plates)
 # Top plates (metal4) rise to one metal4 line a net above the row, kept 1.34 um
@@ -610,6 +731,217 @@ v3 [trunk_x in B] $yp
 hline metal4 [expr {$xp + [lindex $strip 0] / 200.0}] $xvdd $yp 0.6
 v3 $xvdd $yp
 
+# ---------------------------------------------------------------- XMR3a, XMR3b (vb3 diode)
+# One unit each beside the M3 quad, top left and bottom right, so the diode
+# and the quad share a centroid.  Sources and rings land on the M3 halves' own
+# vss and ring lines.  ifr joins the two drains across the rows on metal4.
+set xr3 [expr {$gap / 2.0 + 2 * [halfwidth $m3] + 2 * $hgap + 2 * [halfwidth $m3d] + [halfwidth $mr3]}]
+set yifr [expr {$y3t + 0.2}]
+set drains {}
+foreach {side x y ds dd} [list A -$xr3 $y3t -0.6 0.2 B $xr3 $y3b 0.5 -0.5] {
+  place_at $mr3 $x $y mr3 $side
+  set xdrain  [strip_x $mr3 $x [expr {$x < 0}]]
+  set xsource [strip_x $mr3 $x [expr {$x > 0}]]
+  v1 $xsource [expr {$y + $ds}]
+  v1 $x [ringy $mr3 $y]
+  gate_bars $mr3 $x $y $xdrain
+  vline metal1 $xdrain [expr {$y + 0.7}] [pad_y $mr3 $y] 0.23
+  stack $xdrain [expr {$y + $dd}]
+  lappend drains $xdrain [expr {$y + $dd}]
+}
+lassign $drains xa ya xb yb
+set ycross [expr {($y3t + $y3b) / 2.0}]
+vline metal4 $xa $ya [expr {$ycross - 0.15}] 0.3
+hline metal4 [expr {$xa - 0.15}] [expr {$xb + 0.15}] $ycross 0.3
+vline metal4 $xb $yb [expr {$ycross - 0.15}] 0.3
+hline metal2 [expr {-$xvdd - $wrail / 2.0}] $xa $yifr $wline
+set port(ifr) [list [expr {-$xvdd - $wrail / 2.0 + 0.1}] $yifr metal2]
+
+# ---------------------------------------------------------------- C3a to C3d (vb3 filter plates)
+# Three plates stacked left of the vss rail and one on the right at the height
+# of the third, flipped so that every bottom-plate strip faces its vss rail.
+# Top plates join on metal4 through the gaps and over the M4 quad.
+lassign [lmap v [extent $c3] { expr {$v / 200.0} }] px1 py1 px2 py2
+set contact [lmap v [lindex [rects $c3 mimcapcontact] 0] { expr {$v / 200.0} }]
+set strip [lmap v [lindex [rects $c3 via3] 0] { expr {$v / 200.0} }]
+set xc3 [expr {-$xvss - $wrail / 2.0 - 0.47 - $px2}]
+set pitch [expr {$py2 - $py1 + 1.5}]
+set yc3 [list [expr {$ybt + [halfheight $mb] + 0.9 - $py1}]]
+lappend yc3 [expr {[lindex $yc3 0] + $pitch}] [expr {[lindex $yc3 0] + 2 * $pitch}]
+set c3left [expr {$xc3 + [lindex $contact 0] + 0.5}]
+foreach y $yc3 {
+  place_at $c3 $xc3 $y
+  foreach dy {-8 8} {
+    hline metal4 [expr {$xc3 + [lindex $strip 0] - 0.08}] -$xvss [expr {$y + $dy}] 0.6
+    v3 -$xvss [expr {$y + $dy}] 1 2
+  }
+}
+set yc3d [lindex $yc3 2]
+place_flipped $c3 [expr {-$xc3}] $yc3d
+foreach dy {-8 8} {
+  hline metal4 $xvss [expr {-$xc3 - [lindex $strip 0] + 0.08}] [expr {$yc3d + $dy}] 0.6
+  v3 $xvss [expr {$yc3d + $dy}] 1 2
+}
+set xbridge [expr {$xc3 - 6.0}]
+foreach k {0 1} {
+  vline metal4 $xbridge [expr {[lindex $yc3 $k] + [lindex $contact 3] - 0.5}] [expr {[lindex $yc3 [expr {$k + 1}]] + [lindex $contact 1] + 0.5}] 2.0
+}
+# vb3 to the M3 gate trunk through the lowest gap
+set yvb3 [expr {[lindex $yc3 0] + $pitch / 2.0}]
+hline metal4 $xbridge 0 $yvb3 0.4
+v3 0 $yvb3
+vline metal3 0 [expr {$yvb3 - 0.2}] [lindex $vb3_levels 1] $wtrunk
+# to C3d between the M5 row and the M4 quad, crossing only the g4 trunks
+set yover [expr {($y5 - [halfheight $m5] + $y4t + [halfheight $m4] + $margin) / 2.0}]
+foreach x [list $xbridge [expr {-$xbridge}]] {
+  vline metal4 $x [expr {$yc3d + [lindex $contact 3] - 0.5}] [expr {$yover + 0.2}] 2.0
+}
+hline metal4 $xbridge [expr {-$xbridge}] $yover 0.4
+
+# ---------------------------------------------------------------- XR3a to XR3d (vb3 filter resistor)
+# Four segments left of the plates, joined head to head on metal1, with their
+# bottom heads just below the ifr line.  ifr enters the first segment there,
+# and vb3 leaves the last one from under the line for the middle plate.  The
+# rings sit on a vss line of their own.
+lassign [head_ys $r3] hb ht
+set yr3 [expr {$yifr - 2.43 - $hb}]
+set r3x {}
+set x [expr {-$xvdd + $wrail / 2.0 + 0.6 + [halfwidth $r3]}]
+foreach segment {a b c d} {
+  place_at $r3 $x $yr3
+  v1 $x [ringy $r3 $yr3]
+  lappend r3x $x
+  set x [expr {$x + 2 * [halfwidth $r3]}]
+}
+lassign $r3x xa xb xc xd
+hline metal1 $xa $xb [expr {$yr3 + $ht}] 0.5
+hline metal1 $xb $xc [expr {$yr3 + $hb}] 0.5
+hline metal1 $xc $xd [expr {$yr3 + $ht}] 0.5
+set yexit [expr {$yifr - 1.23}]
+vline metal1 $xa [expr {$yr3 + $hb}] [expr {$yifr + 0.14}] 0.59
+vline metal1 $xd [expr {$yr3 + $hb}] [expr {$yexit + 0.14}] 0.59
+v1 $xa $yifr
+stack $xd $yexit
+hline metal4 $xd $c3left $yexit 0.4
+hline metal2 $xa -$xvss [ringy $r3 $yr3] $wline
+v2 -$xvss [ringy $r3 $yr3]
+
+# ---------------------------------------------------------------- XR5 (vb5 to vss)
+# beside the left vss rail at the M4 quad; the top head reaches the vb5 trunk
+# on metal3 above the M5 row
+lassign [head_ys $r5] hb5 ht5
+set x5 [expr {-$xvss + $wrail / 2.0 + 0.8 + [halfwidth $r5]}]
+set y5r [expr {($y4t + $y4b) / 2.0}]
+place_at $r5 $x5 $y5r
+vline metal1 $x5 [ringy $r5 $y5r] [expr {$y5r + $hb5}] 0.3
+v1 $x5 [expr {$y5r + $hb5}]
+hline metal2 -$xvss $x5 [expr {$y5r + $hb5}] $wline
+v2 -$xvss [expr {$y5r + $hb5}]
+stack $x5 [expr {$y5r + $ht5}] 2
+vline metal3 $x5 [expr {$y5r + $ht5}] [expr {$yvb5 + 0.15}] 0.3
+hline metal3 [expr {$x5 - 0.15}] 0 $yvb5 0.3
+
+# ---------------------------------------------------------------- XMP9 (vbp diode) and XCbp
+# XMP9 beside the top-left XMB dummy at the height of the quad's top row: its
+# sources and ring land on the top-left half's own vdd and ring lines, and its
+# gate bar lines up with the XMB gate bars.  The ibp line runs along the top
+# row's gate bars from the port to XCbp, over one half of each device.
+set xp9 [expr {-($gap / 2.0 + 2 * [halfwidth $mb] + 2 * $hgap + 2 * [halfwidth $mbd] + [halfwidth $mp9])}]
+set yibp [pad_y $mb $ybt]
+place_at $mp9 $xp9 $ybt
+foreach i {0 2} { v1 [strip_x $mp9 $xp9 $i] [expr {$ybt - 1.35}] }
+foreach i {1 3} { vline metal1 [strip_x $mp9 $xp9 $i] [expr {$ybt + 2.2}] $yibp 0.23 }
+gate_bars $mp9 $xp9 $ybt [expr {[strip_x $mp9 $xp9 3] + 0.115}]
+v1 $xp9 $yibp
+v1 $xp9 [ringy $mp9 $ybt]
+
+set xibp 60.0
+lassign [lmap v [extent $cbp] { expr {$v / 200.0} }] bx1 by1 bx2 by2
+set contact [lmap v [lindex [rects $cbp mimcapcontact] 0] { expr {$v / 200.0} }]
+set strip [lmap v [lindex [rects $cbp via3] 0] { expr {$v / 200.0} }]
+set xcb [expr {$xvdd - $wrail / 2.0 - 0.6 - $bx2}]
+set ycb [expr {$ybt + [halfheight $mb] + 0.9 - $by1}]
+place_at $cbp $xcb $ycb
+foreach dy {-8 8} {
+  hline metal4 [expr {$xcb + [lindex $strip 0] - 0.08}] $xvdd [expr {$ycb + $dy}] 0.6
+  v3 $xvdd [expr {$ycb + $dy}] 1 2
+}
+vline metal4 $xibp $yibp [expr {$ycb + [lindex $contact 1] + 0.5}] 1.0
+v2 $xibp $yibp
+v3 $xibp $yibp
+paint_um metal3 [expr {$xibp - 0.25}] [expr {$yibp - 0.25}] [expr {$xibp + 0.25}] [expr {$yibp + 0.25}]
+hline metal2 [expr {-$xvdd - $wrail / 2.0}] $xibp $yibp $wline
+set port(ibp) [list [expr {-$xvdd - $wrail / 2.0 + 0.1}] $yibp metal2]
+
+# ---------------------------------------------------------------- XMUbp, XMEp, XMEn
+# Left of the lowest C3 plate, on the R1 vss ring line.  The two pfets share
+# one n-well, their sources are tied to their rings, and the rings reach the
+# vdd rail on one line.  en joins the three gates on metal1, and enb leaves
+# the drains upwards.
+set ya [expr {$yr1ring - [dict get $shapes($switchn) ringy]}]
+set xu [expr {-$xvdd + $wrail / 2.0 + 0.3 + [halfwidth $switchp]}]
+set xp [expr {$xu + 2 * [halfwidth $switchp]}]
+set xn [expr {$xp + [halfwidth $switchp] + 1.3 + [halfwidth $switchn]}]
+place_at $switchp $xu $ya
+place_at $switchp $xp $ya
+place_at $switchn $xn $ya
+set yen [pad_y $switchp $ya]
+hline metal1 [expr {$xu - 0.115}] [expr {$xn + 0.115}] $yen 0.23
+vline metal1 $xn [pad_y $switchn $ya] $yen 0.29
+v1 $xu $yen
+hline metal2 [expr {-$xvdd - $wrail / 2.0}] $xu $yen $wline
+set port(en) [list [expr {-$xvdd - $wrail / 2.0 + 0.1}] $yen metal2]
+
+ring_tie $switchp $xu $ya 0
+ring_tie $switchp $xp $ya 0
+ring_tie $switchn $xn $ya 1
+set yring [ringy $switchp $ya]
+hline metal1 [expr {$xu - 0.735}] [expr {$xp + 0.735}] $yring 0.23
+v1 [expr {$xu - 0.5}] $yring
+hline metal2 -$xvdd [expr {$xu - 0.5}] $yring $wline
+v2 -$xvdd $yring
+v1 $xn $yr1ring
+hline metal2 -$xvss $xn $yr1ring $wline
+
+# XMUbp drain down to the ibp line
+set xdrain [strip_x $switchp $xu 1]
+v1 $xdrain [expr {$ya + 0.1}]
+vline metal2 $xdrain [expr {$ya + 0.1}] $yibp $wline
+
+# enb: drain bar, then up past the pull-downs to the holds
+set xe [expr {([strip_x $switchp $xp 1] + [strip_x $switchn $xn 0]) / 2.0}]
+hline metal1 [strip_x $switchp $xp 1] [strip_x $switchn $xn 0] [expr {$ya - 0.15}] 0.23
+v1 $xe [expr {$ya - 0.15}]
+set yenb [expr {$yr + [halfheight $r1] + 0.75}]
+vline metal2 $xe [expr {$ya - 0.15}] $yenb $wline
+hline metal2 $xe $xh $yenb $wline
+foreach {x y} $holds { vline metal2 $x $y $yenb $wline }
+
+# ---------------------------------------------------------------- XMDfr, XMDb3
+# above the inverter, gates on enb, rings on a vss line of their own; the ifr
+# drain rises on metal3 to the ifr line, the vb3 drain reaches the lowest plate
+set yb [expr {$ya + 4.2}]
+place_at $switchn $xu $yb
+place_at $switchn $xn $yb
+set ygate [pad_y $switchn $yb]
+hline metal1 [expr {$xu - 0.115}] [expr {$xn + 0.115}] $ygate 0.23
+v1 $xe $ygate
+ring_tie $switchn $xu $yb 1
+ring_tie $switchn $xn $yb 0
+set yring [ringy $switchn $yb]
+hline metal1 [expr {$xu - 0.705}] [expr {$xn + 0.705}] $yring 0.23
+v1 $xn $yring
+hline metal2 -$xvss $xn $yring $wline
+v2 -$xvss $yring
+set ydrain [expr {$yb - 0.155}]
+set xdrain [strip_x $switchn $xu 0]
+stack $xdrain $ydrain 2
+vline metal3 $xdrain $ydrain $yifr 0.3
+v2 $xdrain $yifr
+set xdrain [strip_x $switchn $xn 1]
+stack $xdrain $ydrain
+hline metal4 $xdrain $c3left $ydrain 0.4
+
 # ---------------------------------------------------------------- trunks
 set top(in)    [tcl::mathfunc::max {*}$in_levels]
 set bottom(in) [tcl::mathfunc::min {*}$in_levels]
@@ -620,42 +952,50 @@ foreach net {g4 outs in g1 c1} {
     vline metal3 [trunk_x $net $side] [expr {$bottom($net) - 0.45}] [expr {$top($net) + 0.45}] $wtrunk
   }
 }
-set port(in)   [list [trunk_x in A] [expr {($top(in) + $bottom(in)) / 2.0}]]
-set port(inr)  [list [trunk_x in B] [expr {($top(in) + $bottom(in)) / 2.0}]]
-set port(outs) [list [trunk_x outs A] [expr {($top(outs) + $bottom(outs)) / 2.0}]]
-set port(outr) [list [trunk_x outs B] [expr {($top(outs) + $bottom(outs)) / 2.0}]]
+set port(in)   [list [trunk_x in A] [expr {($top(in) + $bottom(in)) / 2.0}] metal3]
+set port(inr)  [list [trunk_x in B] [expr {($top(in) + $bottom(in)) / 2.0}] metal3]
+set port(outs) [list [trunk_x outs A] [expr {($top(outs) + $bottom(outs)) / 2.0}] metal3]
+set port(outr) [list [trunk_x outs B] [expr {($top(outs) + $bottom(outs)) / 2.0}] metal3]
 
 # ---------------------------------------------------------------- rails
-# vdd 0.70 mA a side, vss 0.58 mA a side: 1.0 um met3
+# vdd 1.48 mA and vss 1.30 mA next to their ports: 1.0 um met3
 set ytop [expr {$y5 + [halfheight $m5]}]
 foreach x [list -$xvdd $xvdd] {
   vline metal3 $x [expr {$yunder - 0.6}] $ytop $wrail
 }
 foreach x [list -$xvss $xvss] {
-  vline metal3 $x [expr {$yr - [halfheight $r1]}] [expr {$y1t + [halfheight $m1]}] $wrail
+  vline metal3 $x [expr {$yr - [halfheight $r1]}] [expr {$yc3d + $py2}] $wrail
 }
-set port(vdd) [list -$xvdd [expr {$ytop - 0.5}]]
-set port(vss) [list -$xvss [expr {$y1t + [halfheight $m1] - 0.5}]]
+set port(vdd) [list -$xvdd [expr {$ytop - 0.5}] metal3]
+set port(vss) [list -$xvss [expr {$y1t + [halfheight $m1] - 0.5}] metal3]
 
 # ---------------------------------------------------------------- ports
 set n 1
-foreach net {vdd vss in inr outs outr vb3 vb5 vbp} {
-  lassign $port($net) x y
+foreach net {vdd vss in inr outs outr ifr ibp en} {
+  lassign $port($net) x y layer
   box_u [u [expr {$x - 0.1}]] [u [expr {$y - 0.1}]] [u [expr {$x + 0.1}]] [u [expr {$y + 0.1}]]
-  label $net c metal3
+  label $net c $layer
   port make $n
   incr n
 }
 
 # ---------------------------------------------------------------- centroids
-foreach pair {m5 m4 m1 m3 m2 r1 mb c1} {
-  foreach side {A B} {
-    set points $centres($pair,$side)
-    set mx($side) [expr {[tcl::mathop::+ {*}[lmap p $points { lindex $p 0 }]] / [llength $points]}]
-    set my($side) [expr {[tcl::mathop::+ {*}[lmap p $points { lindex $p 1 }]] / [llength $points]}]
-  }
-  puts [format "centroid %-3s dx = %.3f um  dy = %.3f um" $pair [expr {$mx(A) - $mx(B)}] [expr {$my(A) - $my(B)}]]
+proc mean {points} {
+  set n [llength $points]
+  list [expr {[tcl::mathop::+ {*}[lmap p $points { lindex $p 0 }]] / $n}] [expr {[tcl::mathop::+ {*}[lmap p $points { lindex $p 1 }]] / $n}]
 }
+foreach pair {m5 m4 m1 m3 m2 r1 mb c1} {
+  lassign [mean $centres($pair,A)] xa ya
+  lassign [mean $centres($pair,B)] xb yb
+  puts [format "centroid %-3s dx = %.3f um  dy = %.3f um" $pair [expr {$xa - $xb}] [expr {$ya - $yb}]]
+}
+# the vb3 diode against the quad it feeds, and the holds as a mirrored pair
+lassign [mean [concat $centres(mr3,A) $centres(mr3,B)]] xa ya
+lassign [mean [concat $centres(m3,A) $centres(m3,B)]] xb yb
+puts [format "centroid %-3s dx = %.3f um  dy = %.3f um  against m3" mr3 [expr {$xa - $xb}] [expr {$ya - $yb}]]
+lassign [lindex $centres(h,A) 0] xa ya
+lassign [lindex $centres(h,B) 0] xb yb
+puts [format "mirror   %-3s x sum = %.3f um  dy = %.3f um" h [expr {$xa + $xb}] [expr {$ya - $yb}]]
 
 save frontend
 gds write ../frontend.gds
