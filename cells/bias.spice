@@ -4,8 +4,11 @@
 * junction areas: diffusion 0.29 um at the ends, 0.28 um between fingers
 *
 * n2 and pv are the PMOS gate lines and n1 and nv the NMOS gate lines that the
-* channel slices copy. Every diode on a shared line has a series switch of its
+* channel slices copy. The PMOS on n2 and pv have a series switch of their
 * own width, as every slice copy has, so the switch drops cancel in the ratio.
+* The NMOS diodes have none, because switches in their sources sent every
+* operating point of a bench through slow true gmin stepping at ff_cold. The
+* slice's NMOS copies take switches four times their width instead.
 .subckt bias vdd vss en n1 n2 nv pv run
 
 * ---------------------------------------------------------------- enable
@@ -18,8 +21,7 @@ xmp1    n1     n2     sp1    vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.4 a
 xmp2    n2     n2     sp2    vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.4 as=3.4 pd=5.7 ps=5.7
 xsp1    sp1    enb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=5 ad=3.4 as=3.4 pd=5.7 ps=5.7
 xsp2    sp2    enb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=5 ad=3.4 as=3.4 pd=5.7 ps=5.7
-xmn1    n1     n1     sn1    vss  sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=10.6 ps=10.6
-xsn1    sn1    en     vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=10.6 ps=10.6
+xmn1    n1     n1     vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=10.6 ps=10.6
 xmn2a   n2     n1     ns     vss  sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=10.6 ps=10.6
 xmn2b   n2     n1     ns     vss  sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=10.6 ps=10.6
 xmn2c   n2     n1     ns     vss  sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=10.6 ps=10.6
@@ -67,10 +69,8 @@ xcx     x      vss                sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 * copy of the Vgs/R current onto a second pfet gate, which keeps the
 * 10 pF of slice gates off the regulation loop
 xmp7    nv     y      vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.4 as=3.4 pd=5.7 ps=5.7
-xmn7    nv     nv     sn7    vss  sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=10.6 ps=10.6
-xsn7    sn7    en     vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=10.6 ps=10.6
-xmn8    pv     nv     sn8    vss  sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=10.6 ps=10.6
-xsn8    sn8    en     vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=10.6 ps=10.6
+xmn7    nv     nv     vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=10.6 ps=10.6
+xmn8    pv     nv     vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=10.6 ps=10.6
 xmp8    pv     pv     sp8    vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.4 as=3.4 pd=5.7 ps=5.7
 xsp8    sp8    enb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=5 ad=3.4 as=3.4 pd=5.7 ps=5.7
 

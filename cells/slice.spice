@@ -3,10 +3,12 @@
 * ------------------------------------------------------------------------------
 * junction areas: diffusion 0.29 um at the ends, 0.28 um between fingers
 *
-* Every copy sits on a gate line of the core and has a series switch of its
-* own width in its source, as the core's diode on that line has, so the
-* switch drops cancel in the ratio and a slice whose channel is off draws
-* nothing from a running core. Each 10 uA flat unit is 2.4 uA of beta current
+* Every copy sits on a gate line of the core and has a series switch in its
+* source, so a slice whose channel is off draws nothing from a running core.
+* A PMOS copy's switch has its own width, as the core's PMOS on that line
+* has, so the switch drops cancel in the ratio. The core's NMOS diodes have
+* no switch, so an NMOS copy's switch is four times its width, which drops
+* under 0.1 mV. Each 10 uA flat unit is 2.4 uA of beta current
 * (w=8 on n2) and 7.6 uA of Vgs/R current (w=20 on pv).
 .subckt slice vdd vss en run n1 n2 nv pv ifr ibp ibpa ibbuf ibloop on
 
@@ -32,9 +34,9 @@ xsfv    sfv    off    vdd    vdd  sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=25 ad=
 * sunk from the frontend's vbp diode. The constant-gm current alone spreads
 * 2.01:1 over the corners, and the booster mirror loses another 7.5% at ss_cold.
 xmn9    ibp    n1     s9     vss  sky130_fd_pr__nfet_01v8 w=6.5 l=2 ad=1.885 as=1.885 pd=7.58 ps=7.58
-xs9     s9     on     vss    vss  sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=7.58 ps=7.58
+xs9     s9     on     vss    vss  sky130_fd_pr__nfet_01v8 w=26 l=0.15 nf=4 ad=3.64 as=5.525 pd=1.12 ps=8.18
 xmn10   ibp    nv     s10    vss  sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xs10    s10    on     vss    vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xs10    s10    on     vss    vss  sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * ---------------------------------------------------------------- current outputs
 * 100 uA of beta-multiplier current alone. It goes as T/R of res_high_po,

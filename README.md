@@ -7,10 +7,13 @@ whose booster runs on a current of its own. A matched replica RGC, loaded by a
 200 fF MIM dummy photodiode returned to vdd like the photodiode, sets the
 reference of a pseudo-differential channel. A two-stage post-amplifier and two
 source followers drive 150 fF receiver inputs, a DC cancellation loop sinks the
-average photocurrent at the input, and a beta-multiplier bias with start-up
-feeds every block. The input RGC with its replica, the post-amplifier and the
-buffer are drawn and extracted, and the DC loop and the bias are schematics.
-The supply is 1.71 to 1.89 V over -40 to 85 C.
+average photocurrent at the input and gives the signal strength (rssi), and a
+beta-multiplier bias with start-up feeds every block. The bias is a reference
+core, which a four-channel array will share, and a slice for the channel,
+which sends it currents and turns it off when en is low. The input RGC with
+its replica, the post-amplifier and the buffer are drawn and extracted, and
+the DC loop, the core and the slice are schematics. The supply is 1.71 to
+1.89 V over -40 to 85 C.
 
 ## 1. Block diagram
 
@@ -25,22 +28,27 @@ The supply is 1.71 to 1.89 V over -40 to 85 C.
   inr  +--[replica RGC]-+           |                   |  |
   200 fF MIM dummy (to vdd)---------+   [integrator]<---+--+
    standing sink <------------------------ vctl (signal sink)
-                [bias: beta multiplier, Vgs/R, start-up] -> every block
+                                          copies of both sinks --> rssi
+  en --> [core: beta multiplier, Vgs/R, start-up] --n1 n2 nv pv, run-->
+         [slice: copies with series switches]  --ifr ibp ibpa ibbuf ibloop,
+                                                  enable line--> every block
 ```
 
 The blocks are hand-written SPICE subcircuits, one a file, listed below.
 
 | Cell | File | Function |
 |---|---|---|
-| frontend | cells/frontend.spice | input RGC (M1 to M5, booster source XMB, R1 with its MIM return), replica RGC and dummy photodiode; drawn by layout/frontend.tcl |
-| dcloop | cells/dcloop.spice | Miller integrator, vctl filter, signal sink on in, standing sink on inr |
+| frontend | cells/frontend.spice | input RGC (M1 to M5, booster source XMB, R1 with its MIM return), replica RGC and dummy photodiode, the local vb3 and vbp references fed by ifr and ibp, and the power-down holds; drawn by layout/frontend.tcl |
+| dcloop | cells/dcloop.spice | Miller integrator with its wake-up boost, vctl filter, signal sink on in, standing sink on inr, the rssi copies and their difference mirror, and the power-down pull-ups and holds |
 | postamp | cells/postamp.spice | cascoded NMOS pair, then a source-degenerated resistor-loaded stage, on beta-multiplier current; drawn by layout/postamp.tcl |
 | buffer | cells/buffer.spice | two NMOS source followers; drawn by layout/buffer.tcl |
-| bias | cells/bias.spice | beta multiplier, Vgs/R reference, start-up, flat frontend current, booster gate line vbp |
-| camtia | cells/camtia.spice | top level, ports vdd vss in outp outn |
+| bias | cells/bias.spice | reference core: beta multiplier, Vgs/R reference and its copy, start-up released by the Vgs/R copy diode, the run line, and en switches |
+| slice | cells/slice.spice | the channel's current copies (ifr, ibp, ibpa, ibbuf, ibloop), each with a series switch, and the enable line, en and run |
+| camtia | cells/camtia.spice | top level, one core and one slice on the pin en, ports vdd vss in outp outn en rssi |
 
-camtia has no clock, state or control input, so it contains no logic, and no
-logic bench, OpenROAD flow or logic fault applies.
+camtia has no clock and no state. Its one control input, en, switches bias
+currents on and off through transistors, so the channel contains no logic,
+and no logic bench, OpenROAD flow or logic fault applies.
 
 ## 2. Results
 
