@@ -5,7 +5,8 @@
 *
 * n2 and pv are the PMOS gate lines and n1 and nv the NMOS gate lines that the
 * channel slices copy. The PMOS on n2 and pv have a series switch of their
-* own width, as every slice copy has, so the switch drops cancel in the ratio.
+* own width and length, as every slice copy has, so the switch drops cancel
+* in the ratio.
 * The NMOS diodes have none, because switches in their sources sent every
 * operating point of a bench through slow true gmin stepping at ff_cold. The
 * slice's NMOS copies take switches four times their width instead.
@@ -19,8 +20,8 @@ xmen    enb    en     vss    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 
 * weak inversion, 6 uA a branch at tt, ratio 4
 xmp1    n1     n2     sp1    vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.4 as=3.4 pd=5.7 ps=5.7
 xmp2    n2     n2     sp2    vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.4 as=3.4 pd=5.7 ps=5.7
-xsp1    sp1    enb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=5 ad=3.4 as=3.4 pd=5.7 ps=5.7
-xsp2    sp2    enb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=5 ad=3.4 as=3.4 pd=5.7 ps=5.7
+xsp1    sp1    enb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=5 ad=3.4 as=3.4 pd=5.7 ps=5.7
+xsp2    sp2    enb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=5 ad=3.4 as=3.4 pd=5.7 ps=5.7
 xmn1    n1     n1     vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=10.6 ps=10.6
 xmn2a   n2     n1     ns     vss  sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=10.6 ps=10.6
 xmn2b   n2     n1     ns     vss  sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=10.6 ps=10.6
@@ -54,7 +55,7 @@ xmrn2   run    enb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 
 * ---------------------------------------------------------------- Vgs/R
 * Vgs of a minimum nfet over R, regulated through xmn5 and xmp4
 xmp3    x      n2     sp3    vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.4 as=3.4 pd=5.7 ps=5.7
-xsp3    sp3    enb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=5 ad=3.4 as=3.4 pd=5.7 ps=5.7
+xsp3    sp3    enb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=5 ad=3.4 as=3.4 pd=5.7 ps=5.7
 * short channel so that its threshold tracks the resistor corner
 xmn3    x      g      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1 ps=1
 * about 110 kohm, 8 uA at tt
@@ -72,7 +73,7 @@ xmp7    nv     y      vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.4 a
 xmn7    nv     nv     vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=10.6 ps=10.6
 xmn8    pv     nv     vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=10.6 ps=10.6
 xmp8    pv     pv     sp8    vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.4 as=3.4 pd=5.7 ps=5.7
-xsp8    sp8    enb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=5 ad=3.4 as=3.4 pd=5.7 ps=5.7
+xsp8    sp8    enb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=5 ad=3.4 as=3.4 pd=5.7 ps=5.7
 
 * ---------------------------------------------------------------- power-down
 * gate lines to their off rails, so every copy on them is off

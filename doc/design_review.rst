@@ -141,10 +141,11 @@ was changed.
        721 uA at ff_hot, for a booster gain of 0.27 to 3.5. At ss_cold the
        RGC was a plain common gate.
      - serious
-     - A PMOS source XMB on the bias block's vbp line sets the booster
-       current alone, and R1 returns to vdd through a MIM capacitor. The vbp
-       diode takes two thirds of its current from the beta multiplier and one
-       third from the Vgs/R reference.
+     - A PMOS source XMB on the vbp line sets the booster current alone,
+       and R1 returns to vdd through a MIM capacitor. The vbp diode takes two
+       thirds of its current from the beta multiplier and one third from the
+       Vgs/R reference. Since the bias split the diode sits in the frontend,
+       fed by the slice (R35).
      - frontend_op (``make blocks``) prints the booster current (101 to
        182 uA, a spread of 1.80), gm2 R1 (1.16 to 1.29), the drop across XMB
        and its margin (31 mV at ss_cold), M1's margin (0.125 V or more) and
@@ -349,31 +350,4 @@ run that covers it.
        145 ohm before).
      - The peaking row, 0.86 dB worst at ss_cold against 0.95 dB before.
 
-The other findings of that review concern power-down, signal strength, the
-bias split and the four-channel array, none of which is built yet. They are
-held open by the rows modes, bias-drawn and array of signoff/pending.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 8 50 42
-
-   * - Id
-     - Failing case
-     - Covered by
-   * - R24, R25
-     - The rssi copies conduct in power-down, and the rssi error at 50 uA is
-       set by the loop's offset current.
-     - not yet built (pending row modes)
-   * - R26, R27, R30
-     - A supply ramp with en high leaves the sinks off under light, a
-       pull-up on the standing sink's gate feeds the integrator's bias, and
-       the booster output floats in power-down.
-     - not yet built (pending row modes)
-   * - R31, R32, R33, R35
-     - A powered-down slice draws from the running core, the start-up's
-       release moves out of the core, a channel enabled with its core off is
-       half off, and bias lines cross the die.
-     - not yet built (pending rows bias-drawn and modes)
-   * - R34
-     - A neighbour's wake-up record cannot run in CI.
-     - not yet built (pending row array)
+@@NEWSECTION@@
