@@ -129,12 +129,14 @@ xmus    vsink  en     vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=
 * Wake-up boost. o1 starts at vss and vctl at vdd, so the 100 nA tail alone
 * takes 240 to 440 us to bring the loop in. Four more tail units run until
 * wk, charged by a long copy of pt (12 to 26 nA), turns xswb off 95 to 160 us
-* after en. xswb is l=0.5, so that it leaks no current into a running tail.
+* after en. xswb is l=0.5, so that it leaks no current into a running tail,
+* and the timer's MIM returns to vdd, so that wk follows supply ripple and
+* xswb stays off in operation.
 xmtb    tail   pt     sb     vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 nf=4 ad=0.56 as=0.86 pd=1.12 ps=3.72
 xswb    sb     wk     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmwk    wk     pt     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmhwk   wk     enb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcwk    wk     vss                sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcwk    wk     vdd                sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 * wire loads (estimated)
 cw_in     in     vss  20f
