@@ -27,7 +27,7 @@ xrst5   sst    vss    vss         sky130_fd_pr__res_high_po w=0.69 l=25
 
 * Signal sink on in, 800 uA at ss_cold with in at 0.55 V. 250 ohm, close to
 * the most that keeps 800 uA of range. Ten units of finger and resistor, so
-* that the signal-strength copy is one of them.
+* that the signal-strength copy is made of two of them.
 xmsk    in     vsink  ssk    vss  sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=10 ad=2.1 as=2.55 pd=2.8 ps=6.4
 xrsk0   ssk    vss    vss         sky130_fd_pr__res_high_po w=2.85 l=20.8
 xrsk1   ssk    vss    vss         sky130_fd_pr__res_high_po w=2.85 l=20.8

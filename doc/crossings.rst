@@ -39,7 +39,7 @@ mismatch.
 from the run folders under build/signoff/crossings. ``make crossings JOBS=2``
 holds the run to two cores. The frontend, post-amplifier and buffer are their
 extracted layouts in every bench but frontend_op, postamp_op and buffer_op,
-whose device probes need the schematic. The DC loop and the bias are
+whose device probes need the schematic. The DC loop, the bias core and the slice are
 schematics.
 
 3. Figures
@@ -50,20 +50,26 @@ schematics.
 4. Findings
 ===========
 
+The figures of section 3 come from ``make crossings`` in the clone of the CI
+run that the datasheet quotes, after ``make plots`` had rewritten the PNG
+files of doc/ there, which is why the tree reads as dirty.
+
 Every row of the channel holds at every crossing. The lowest bandwidth is
-981 MHz at ff_hot_highrc, where the res_high_po loads of the post-amplifier
+980 MHz at ff_hot_highrc, where the res_high_po loads of the post-amplifier
 are high and the frontend's output pole is slowest, and the lowest
 transimpedance is 62.5 dBohm at ss_cold_lowrc. The drawn post-amplifier
 reads 1444 MHz there, above its 1400 MHz row, and the drawn buffer 7262 MHz
 or more at every crossing. The offset bench kept every sample in range at
-zero photocurrent, with 4.6 mV worst.
+zero photocurrent, with 5.1 mV worst.
 
-Two block figures are close to their edge at ss_cold_lowrc, where the
+Two block figures are past or at their edge at ss_cold_lowrc, where the
 constant-gm share of the booster current rises with the low resistors while
-the supply and the thresholds are at their worst. The booster source XMB keeps
-only 3 mV above its Vdsat, and the booster loop gain at 300 MHz falls to
-0.83 against 1.02 to 1.07 at the other crossings. M1 keeps 0.112 V of margin.
-The input section is then overdamped (q of 0.14) and the channel still meets
-every row there, so no row was added. The frontend M3 current spreads from
-319 uA (ff_hot_highrc) to 515 uA (ss_cold_lowrc) a side, and THD stays at
-1.62% or less across that spread.
+the supply and the thresholds are at their worst. The booster source XMB sits
+8 mV below its Vdsat, in the linear region, and the booster loop gain at
+300 MHz falls to 0.77 against 1.01 to 1.06 at the other crossings. M1 keeps
+0.085 V of margin, short of the 0.1 V that the headroom budget asks at
+ss_cold. Before the bias split the same run gave 3 mV and 0.112 V. The
+input section is then overdamped (q of 0.10) and the channel still meets
+every row there, so no row was added, and the case is listed here. The frontend
+M3 current spreads from 319 uA (ff_hot_highrc) to 515 uA (ss_cold_lowrc) a
+side, and THD stays at 1.62% or less across that spread.

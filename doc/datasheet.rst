@@ -14,16 +14,20 @@ regulated-cascode (RGC) stage whose load is a two-transistor active inductor
 200 fF dummy photodiode. A Miller-compensated integrator senses the
 differential output and sinks the average photocurrent at the input. A
 two-stage post-amplifier and two source followers drive 150 fF receiver
-inputs. A beta-multiplier bias with start-up feeds every block. The input RGC
+inputs. A beta-multiplier bias with start-up feeds every block, split into a
+reference core, which a four-channel array will share, and a slice for the
+channel. en low turns the channel off and clamps its input, and rssi sources
+one tenth of the average photocurrent above its dark reading. The input RGC
 with its replica, the post-amplifier and the buffer are drawn and extracted.
 
 Unless a section says otherwise, every figure below comes from one run of
-``.ci/run`` on a clean clone of tree 523e6a2 on 2026-12-21, and from the
+``.ci/run`` on a clean clone of tree fc51421 on 2026-12-22, and from the
 records made after it in the same clone by ``make crossings model-corners
-recovery overload plots`` (plots also makes ``make eye-model`` and ``make
-linearity-model``). The channel benches of that run simulate the extracted
-frontend, post-amplifier and buffer (Magic's capacitances, fingers joined by
-scripts/fingers.py) with the DC loop and the bias as schematics.
+recovery overload plots rssi-plot`` (plots also makes ``make eye-model`` and
+``make linearity-model``). The channel benches of that run simulate the
+extracted frontend, post-amplifier and buffer (Magic's capacitances, fingers
+joined by scripts/fingers.py) with the DC loop, the bias core and the slice
+as schematics.
 
 2. Block diagram
 ================
@@ -40,7 +44,10 @@ scripts/fingers.py) with the DC loop and the bias as schematics.
   inr  +--[replica RGC]-+           |                   |  |
   200 fF MIM dummy (to vdd)---------+   [integrator]<---+--+
    standing sink <------------------------ vctl (signal sink)
-                [bias: beta multiplier, Vgs/R, start-up] -> every block
+                                          copies of both sinks --> rssi
+  en --> [core: beta multiplier, Vgs/R, start-up] --n1 n2 nv pv, run-->
+         [slice: copies with series switches]  --ifr ibp ibpa ibbuf ibloop,
+                                                  enable line--> every block
 
 3. Pins
 =======
@@ -65,6 +72,13 @@ The subcircuit camtia (cells/camtia.spice) has the pins below.
    * - outp, outn
      - output
      - differential output, each driving 150 fF; outp rises with photocurrent
+   * - en
+     - input
+     - channel on at vdd, off at vss; the testbenches drive it through 2 kohm
+   * - rssi
+     - output
+     - current into a load to vss, one tenth of the average photocurrent above
+       its dark reading; compliance 0 to 1.0 V, 10 kohm in the testbenches
 
 4. Operating conditions
 =======================
@@ -128,14 +142,15 @@ capacitance, fast corners low.
 5. Electrical characteristics
 =============================
 
-The table gives every row of the specification with its limit, the least
-figure over the corners, the typical (tt) figure, and the worst figure (the
-one nearest its limit) with its corner. The figures are those of
-build/signoff/camtia/spec/values.csv of the CI run. In the column From,
+The table gives every row of the specification and of power-down and signal
+strength with its limit, the least figure over the corners, the typical (tt)
+figure, and the worst figure (the one nearest its limit) with its corner. The
+figures are those of build/signoff/camtia/spec/values.csv and
+build/signoff/modes/spec/values.csv of the CI run. In the column From,
 "extracted" means the extracted frontend, post-amplifier and buffer with the
-DC loop and the bias as schematics, and "model" the Verilog-A model of
-section 12. signoff's own table marks every row "met on the schematic",
-because the DC loop and the bias have no layout yet.
+DC loop, the core and the slice as schematics, and "model" the Verilog-A
+model of section 15. signoff's own tables mark every row "met on the
+schematic", because the DC loop, the core and the slice have no layout yet.
 
 .. list-table::
    :header-rows: 1
@@ -149,115 +164,143 @@ because the DC loop and the bias have no layout yet.
      - From
    * - transimpedance at 1 MHz (dBohm)
      - at least 60
-     - 64.35
+     - 64.39
      - 65.85
-     - 64.35
+     - 64.39
      - ss_cold
      - extracted
    * - -3 dB bandwidth (MHz)
      - at least 700
-     - 1135
-     - 1347
-     - 1135
+     - 1133
+     - 1343
+     - 1133
      - ff_hot
      - extracted
    * - in-band peaking (dB)
      - at most 1.5
      - 0.000
      - 0.113
-     - 0.859
+     - 0.857
      - ss_cold
      - extracted
    * - input noise, 1 MHz to 1 GHz (uA rms)
      - at most 1.2
-     - 0.869
+     - 0.867
      - 0.911
-     - 0.967
+     - 0.968
      - ff_hot
      - extracted
    * - THD, 100 uA pk-pk on 300 uA at 100 MHz (%)
      - at most 3
      - 1.07
      - 1.38
-     - 1.73
+     - 1.74
      - ss_cold
      - extracted
    * - output offset at 500 uA, 30 samples a corner (mV)
      - at most 30
-     - 0.04
-     - 4.37 (largest of 30)
-     - 4.64
-     - ss_cold, sample 18
+     - 0.00
+     - 4.74 (largest of 30)
+     - 5.10
+     - ss_cold, sample 15
      - extracted
    * - power at zero photocurrent (mW)
      - at most 21
-     - 13.29
-     - 13.29
-     - 13.29
+     - 13.36
+     - 13.36
+     - 13.36
      - tt
      - extracted
    * - DC loop cutoff, 0 and 500 uA (kHz)
      - at most 100
-     - 12.86
-     - 19.23
-     - 28.69
+     - 12.71
+     - 18.96
+     - 28.36
      - ff_cold
      - extracted
    * - DC loop phase margin, 0 and 500 uA (deg)
      - at least 60
-     - 77.75
-     - 78.13
-     - 77.75
+     - 78.05
+     - 78.29
+     - 78.05
      - ss_hot
      - extracted
    * - bias start-up after the ramp (us)
      - at most 10
-     - 0.58
-     - 0.86
-     - 1.13
+     - 0.04
+     - 0.12
+     - 0.25
      - ss_cold
      - extracted
    * - eye opening, PRBS7 at 1.25 Gb/s, 50 uA pk-pk on 50 uA, tt (mV)
      - at least 35
-     - 97.57
-     - 97.57
-     - 97.57
+     - 97.56
+     - 97.56
+     - 97.56
      - tt
      - extracted
    * - eye opening, every corner (mV)
      - at least 25
-     - 82.51
-     - 97.57
-     - 82.51
+     - 82.73
+     - 97.56
+     - 82.73
      - ss_cold
      - extracted
    * - model bandwidth (MHz)
      - at least 700
-     - 1377
-     - 1377
-     - 1377
+     - 1398
+     - 1398
+     - 1398
      - tt
      - model
    * - model bandwidth against the channel's (%)
      - at most 10
-     - 2.20
-     - 2.20
-     - 2.20
+     - 4.08
+     - 4.08
+     - 4.08
      - tt
      - model and extracted
    * - bandwidth, stretch row (MHz)
      - at least 900
-     - 1135
-     - 1347
-     - 1135
+     - 1133
+     - 1343
+     - 1133
      - ff_hot
      - extracted
    * - dynamic range, stretch row (dB)
      - at least 36
-     - 37.07
+     - 37.04
      - 38.66
-     - 37.07
+     - 37.04
      - ss_cold
+     - extracted
+   * - power-down supply current, en at vss (uA)
+     - at most 20
+     - 0.022
+     - 0.133
+     - 0.396
+     - ff_hot
+     - extracted
+   * - V(in) at 1 mA, en at vss (V)
+     - at most 1.0
+     - 0.329
+     - 0.465
+     - 0.707
+     - ss_hot
+     - extracted
+   * - wake-up, en rising or supply ramp, 0 and 500 uA (us)
+     - at most 300
+     - 52.6
+     - 69.8
+     - 95.5
+     - ss_cold
+     - extracted
+   * - rssi above its dark reading against I/10, 30 samples a corner (%)
+     - at most 10
+     - 0.05
+     - 2.53 (largest of 30)
+     - 3.26
+     - ff_cold, sample 3
      - extracted
 
 The specification asks for the offset on the schematic. The offset bench, like
@@ -281,7 +324,7 @@ with flicker noise below about 30 MHz and a rise toward 1 GHz.
 
 .. image:: noise.png
 
-The eye at tt on transistors and on the model (section 12) is shown below,
+The eye at tt on transistors and on the model (section 15) is shown below,
 PRBS7 at 1.25 Gb/s with 50 uA pk-pk on 50 uA average. The transistor eye is
 from the eye bench of the CI run and opens 97.6 mV. The model eye, without
 noise, opens 99.0 mV.
@@ -302,20 +345,20 @@ the CI run.
      - Cutoff (kHz)
      - Phase margin (deg)
    * - tt
-     - 19.23
-     - 78.13
+     - 18.96
+     - 78.29
    * - ss_cold
-     - 12.86
-     - 81.05
+     - 12.71
+     - 81.14
    * - ss_hot
-     - 13.67
-     - 77.75
+     - 13.31
+     - 78.05
    * - ff_cold
-     - 28.69
-     - 78.33
+     - 28.36
+     - 78.47
    * - ff_hot
-     - 22.31
-     - 78.02
+     - 21.90
+     - 78.30
 
 A step of average photocurrent from 0 to 500 uA (1 ns edge, at 1 us) was run
 on the transistors by ``make recovery`` (benches/recovery.sp, 300 us). The
@@ -332,36 +375,36 @@ the integrator output vctl at the end.
      - Final residual (mV)
      - vctl at the end (V)
    * - tt
-     - 91.9
+     - 93.1
      - 705
      - -0.08
-     - 1.255
+     - 1.266
    * - ss_cold
-     - 127.0
+     - 129.0
      - 559
      - -0.09
-     - 1.271
+     - 1.283
    * - ss_hot
-     - 141.9
+     - 145.0
      - 720
      - -0.09
-     - 1.335
+     - 1.353
    * - ff_cold
-     - 55.2
+     - 55.7
      - 624
      - -0.08
-     - 1.187
+     - 1.193
    * - ff_hot
-     - 69.0
-     - 808
-     - -0.07
-     - 1.238
+     - 70.1
+     - 806
+     - -0.08
+     - 1.246
 
 Recovery is set by the integrator's slew, not by the loop's small-signal
 cutoff. Its 100 nA tail charges 20 pF at about 5 mV/us, and vctl must move
-about 0.41 V to sink the 500 uA. The output stays limited near 620 mV for
-about 30 us at tt before it falls. A link that steps its average power must
-allow up to 150 us for the loop to recover.
+about 0.42 V to sink the 500 uA. The wake-up boost of section 12 has ended by
+then, so it does not shorten the recovery. A link that steps its average
+power must allow up to 150 us for the loop to recover.
 
 8. Overload
 ===========
@@ -381,34 +424,34 @@ the last pattern and the range of vctl.
      - Mean output (mV)
      - vctl (V)
    * - tt
-     - 1153
-     - 1259
+     - 1152
+     - 1258
      - 120
-     - 1.240 to 1.265
+     - 1.251 to 1.276
    * - ss_cold
-     - 800
+     - 783
      - 992
-     - 122
-     - 1.260 to 1.281
+     - 123
+     - 1.272 to 1.292
    * - ss_hot
-     - 1095
-     - 1330
-     - 144
-     - 1.318 to 1.352
+     - 1077
+     - 1329
+     - 146
+     - 1.337 to 1.369
    * - ff_cold
-     - 1049
+     - 1048
      - 1132
-     - 83
-     - 1.175 to 1.195
+     - 82
+     - 1.181 to 1.200
    * - ff_hot
-     - 1361
-     - 1456
+     - 1357
+     - 1451
      - 115
-     - 1.218 to 1.247
+     - 1.228 to 1.256
 
 The output limits and the eye stays open at every corner. vctl stays at least
 0.15 V from both rails, so the loop keeps its range. The limited output is
-not symmetric, so the mean output is 83 to 144 mV and the loop is still
+not symmetric, so the mean output is 82 to 146 mV and the loop is still
 moving at the end of the run (about 1 mV of vctl per 100 ns at tt). The
 settled state of this pattern was not simulated.
 
@@ -431,40 +474,40 @@ input-referred ripple (the output over the transimpedance).
      - Rejection at 100 MHz (dB)
      - Input-referred at 100 MHz (uA)
    * - tt
-     - 84
-     - 41.6
-     - 0.043
-     - 179
-     - 34.9
-     - 0.091
-   * - ss_cold
-     - 178
-     - 35.0
-     - 0.108
-     - 317
-     - 30.0
-     - 0.189
-   * - ss_hot
-     - 98
-     - 40.2
-     - 0.041
-     - 451
-     - 26.9
-     - 0.185
-   * - ff_cold
-     - 108
-     - 39.3
-     - 0.063
      - 53
      - 45.5
-     - 0.031
+     - 0.027
+     - 188
+     - 34.5
+     - 0.095
+   * - ss_cold
+     - 88
+     - 41.1
+     - 0.053
+     - 316
+     - 30.0
+     - 0.188
+   * - ss_hot
+     - 50
+     - 46.1
+     - 0.021
+     - 447
+     - 27.0
+     - 0.183
+   * - ff_cold
+     - 100
+     - 40.0
+     - 0.058
+     - 78
+     - 42.2
+     - 0.046
    * - ff_hot
-     - 83
-     - 41.6
-     - 0.045
-     - 72
-     - 42.9
-     - 0.039
+     - 96
+     - 40.3
+     - 0.052
+     - 92
+     - 40.7
+     - 0.050
 
 The worst input-referred ripple, 0.19 uA for 10 mV, is a fifth of the
 channel's own rms input noise.
@@ -486,13 +529,272 @@ the post-amplifier's output, so the receiver must accept 0.42 to 0.72 V.
      - ff_cold
      - ff_hot
    * - output common mode (V)
-     - 0.562
+     - 0.563
      - 0.489
      - 0.423
      - 0.724
-     - 0.630
+     - 0.631
 
-11. Layout
+11. Bias
+========
+
+The bias is a reference core (cells/bias.spice), one a die, and a slice
+(cells/slice.spice), one a channel. The core holds the beta multiplier
+(6 uA a branch at tt, ratio 4), the Vgs/R reference and its copy onto the
+diode nv, and the start-up. It gives four gate lines: n2 and pv for PMOS
+copies, n1 and nv for NMOS copies. The slice copies them into the channel's
+currents, each the sum of a beta-multiplier part and a Vgs/R part, so that
+it stays flat over the corners where it must. No bias voltage leaves the core
+or the slice: the frontend makes vb3 and vbp beside M3 and XMB from the
+currents ifr and ibp.
+
+The table gives the slice's outputs with their receivers and their range over
+the five corners, from bias_start (the core with one slice, ``make blocks`` in
+the CI run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Receiver
+     - Make-up
+     - tt (uA)
+     - Range (uA)
+   * - ifr
+     - frontend vb3 diode (two M3 units)
+     - 24% beta, 76% Vgs/R
+     - 51.4
+     - 47.8 to 57.3
+   * - ibp
+     - frontend vbp diode (three XMB fingers)
+     - two thirds beta, one third Vgs/R
+     - 5.9
+     - 4.6 to 7.6
+   * - ibpa
+     - post-amplifier reference
+     - beta alone, so gm follows 1/R of the loads
+     - 98.2
+     - 69.8 to 134.7
+   * - ibbuf
+     - buffer reference
+     - 24% beta, 76% Vgs/R
+     - 103.0
+     - 95.7 to 114.7
+   * - ibloop
+     - DC loop reference
+     - 24% beta, 76% Vgs/R
+     - 20.6
+     - 19.1 to 23.0
+
+Every copy in the slice has a series switch in its source, opened by the
+channel's enable line. The PMOS switches are as wide as their copies, and the
+core's PMOS on n2 and pv carry switches of the same size, so the switch drops
+cancel in the ratio. The core's NMOS diodes carry none, and the slice's NMOS
+copies take switches four times their width instead. Every switch is
+0.35 um long, because minimum-length switches leaked 19 uA from a running
+core at ff_hot.
+
+The start-up injects into n2 while su is high. su is released by the
+Vgs/R copy diode nv, which conducts only once both references run, and a
+128 fF MIM carries su up with a supply ramp. The core's line run is high once
+su is released and en is high. The slice forms the channel's enable line as
+en and run, so a channel whose core is off or not yet running is held in
+power-down whatever its en says. The start-up row gives 0.25 us
+worst (ss_cold) after a 1 us and a 100 us ramp, and the planted
+fault bias_startup_dead, which wires the injector's switch to the inverted
+enable, is caught at every corner.
+
+12. Power-down and wake-up
+==========================
+
+en low turns the channel off. The core stops, its gate lines go to their off
+rails and run goes low. The slice opens every series switch, and its enable
+line pulls vbp to vdd, ifr and vb3 to vss, and holds g1 and g1r at vss in the
+frontend, and in the DC loop holds ib and the integrator's o1 at vss and pt
+at vdd and pulls vctl and vsink up. The signal sink then clamps in near vss
+while light falls on the photodiode. No switch sits in the signal path, and
+gst is not pulled up, since inr carries no photocurrent. The pull-ups follow
+the enable line, so the sink also clamps after a supply ramp with en high
+until the core runs.
+
+The table gives the rows of signoff/modes.toml at each corner from the CI run.
+The power-down bench ramps the supply from zero with en at vss, so no node set
+picks the state, and its photodiode fixture carries a junction diode to vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply current, en at vss (uA)
+     - V(in) at 1 mA, en at vss (V)
+     - Wake-up (us)
+   * - tt
+     - 0.133
+     - 0.465
+     - 69.8
+   * - ss_cold
+     - 0.022
+     - 0.478
+     - 95.5
+   * - ss_hot
+     - 0.185
+     - 0.707
+     - 81.6
+   * - ff_cold
+     - 0.051
+     - 0.329
+     - 56.9
+   * - ff_hot
+     - 0.396
+     - 0.441
+     - 52.6
+   * - limit
+     - 20 or less
+     - 1.0 or less
+     - 300 or less
+
+Wake-up is the time until V(outp) - V(outn) stays within 10 mV of its final
+value, the worst of four cases: en rising and a supply ramp with en high, each
+at 0 and 500 uA. The bias and the enable line are up within 0.26 us of
+en. The rest is the DC loop: vctl starts at vdd and must come down to its
+operating level. The integrator's 100 nA tail alone took 240 to 440 us, so
+four more tail units run until a timer (a 2.45 pF MIM charged by a long copy
+of the tail's bias) opens their switch 95 to 160 us after en. The table gives
+each case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - en rising, 0 uA (us)
+     - en rising, 500 uA (us)
+     - supply ramp, 0 uA (us)
+     - supply ramp, 500 uA (us)
+   * - tt
+     - 69.8
+     - 50.5
+     - 39.1
+     - 18.2
+   * - ss_cold
+     - 95.5
+     - 69.1
+     - 74.7
+     - 41.6
+   * - ss_hot
+     - 81.6
+     - 52.8
+     - 22.7
+     - 19.9
+   * - ff_cold
+     - 56.5
+     - 46.3
+     - 56.9
+     - 25.8
+   * - ff_hot
+     - 52.6
+     - 38.6
+     - 18.3
+     - 10.2
+
+A supply ramp faster than the 10 us of the bench leaves in above 1 V for a
+few microseconds. In a scratch run with a 1 us ramp and light on in (not a bench
+of the project), in stayed above 1 V for up to 4 us at ss_hot, until the core
+ran and the clamp took hold, and wider pull-ups did not shorten it.
+
+The planted fault dcloop_pullup_polarity wires the gates of both pull-ups to
+the DC loop's inverted enable, so that they are off in power-down. The
+input-clamp row fails on it at every corner. Reversing the vsink pull-up
+alone is not caught, because the vctl pull-up still lifts vsink through the
+filter resistor.
+
+The channel's own en and the core's en are one pin in camtia. The four-channel
+array will give each its own, and the slice_off bench (``make blocks``) runs
+both cases that it adds, on the blocks wired as in camtia with separate
+enables and supplies. The table gives them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Channel off, core running: channel current (uA)
+     - Core off, channel en high, 1 mA: V(in) (V)
+     - Core off: enable line (V)
+   * - tt
+     - 0.18
+     - 0.465
+     - 3.5e-07
+   * - ss_cold
+     - 0.04
+     - 0.478
+     - 1.8e-09
+   * - ss_hot
+     - 0.25
+     - 0.707
+     - 1.2e-06
+   * - ff_cold
+     - 0.07
+     - 0.329
+     - 4.6e-08
+   * - ff_hot
+     - 0.47
+     - 0.441
+     - 6.4e-05
+
+13. Signal strength
+===================
+
+rssi sources one tenth of the average photocurrent, above its reading in the
+dark, into a load to vss, for the link's receive-power monitor. Two units of
+the signal sink's ten (1:5) and a smaller copy of the standing sink, each
+degenerated like its sink, feed a 2:1 PMOS difference mirror, whose output is
+rssi. A small amplifier drives the mirror's gate so that the signal copy's
+drain sits at inr, the level of the sink's own drain, at every corner. The
+standing copy is 0.7 of the signal copy's ratio, so the dark reading stays
+positive whatever the loop's offset current (about plus or minus 19 uA of
+sink current at tt), and the mirror never clips. A PMOS switch in the
+mirror's source opens with the enable line, so rssi and its copies draw
+nothing in power-down.
+
+The table gives the error of rssi(I) - rssi(0) against I/10 into 10 kohm, the
+worst of 50, 200 and 500 uA over 30 mismatch samples at each corner, with the
+range of the dark reading, from the rssi bench of the CI run (limit 10%).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst error (%)
+     - Sample
+     - Dark reading (uA)
+   * - tt
+     - 2.53
+     - 3
+     - 1.60 to 5.47
+   * - ss_cold
+     - 2.75
+     - 3
+     - 1.49 to 5.54
+   * - ss_hot
+     - 2.02
+     - 3
+     - 1.57 to 4.95
+   * - ff_cold
+     - 3.26
+     - 3
+     - 1.70 to 6.28
+   * - ff_hot
+     - 2.60
+     - 3
+     - 1.73 to 5.91
+
+The curves below give the mean rssi over the 30 samples against average
+photocurrent at each corner, with every sample's dark reading as a dot, drawn
+by ``make rssi-plot`` from the same run. rssi reaches about 0.54 V at 500 uA
+into 10 kohm, inside its compliance of 0 to 1.0 V.
+
+.. image:: rssi.png
+
+14. Layout
 ==========
 
 The input RGC with its replica (cell frontend), the post-amplifier and the
@@ -505,7 +807,13 @@ isolated p-wells in deep n-well with their bodies on outs and outr, and the
 post-amplifier's first pair in one with its body on s1, each ring tied to
 vdd. Every wire and via that carries DC current is sized from the kit's
 current densities at the current of the worst corner, which each script
-writes beside the width. The DC loop and the bias are schematics.
+writes beside the width, and the frontend's current table also gives the
+resistance and the drop at ff_hot of its supply paths. The frontend also
+holds its local references: the vb3 diode pair on the diagonal of the M3
+quad with its sources on the M3 halves' own vss lines, the vbp diode beside
+an XMB half on that half's own vdd line, the vb3 filter and the vbp MIM, and
+the power-down devices, with the g1 and g1r holds as a mirrored pair at the
+ends of the R1 row. The DC loop, the bias core and the slice are schematics.
 
 The figures below come from ``signoff run`` on signoff/frontend.toml,
 postamp.toml and buffer.toml in the CI run, each of which ended in SIGNOFF
@@ -524,11 +832,11 @@ block rows are met on Magic's extracted netlists.
      - 7920
      - 2380
    * - LVS
-     - 19 devices and 9 ports match
+     - 39 devices and 9 ports match
      - 16 devices and 7 ports match
      - 5 devices and 7 ports match
    * - extracted wiring capacitance (fF)
-     - 1254
+     - 1668
      - 1236
      - 185
    * - block row and limit
@@ -536,11 +844,11 @@ block rows are met on Magic's extracted netlists.
      - postamp_ac.bw_mhz, at least 1400 MHz
      - buffer_ac.bw_mhz, at least 4000 MHz
    * - block row, worst (corner) and range
-     - 1377 MHz (ff_hot), 1377 to 1892 MHz
-     - 1473 MHz (ff_hot), 1473 to 1675 MHz
+     - 1416 MHz (ss_hot), 1416 to 1999 MHz
+     - 1474 MHz (ff_hot), 1474 to 1675 MHz
      - 6714 MHz (ss_hot), 6714 to 11593 MHz
    * - wells (scripts/wells.py)
-     - every node of 15 reaches a device or a port
+     - every node of 21 reaches a device or a port
      - every node of 14 reaches a device or a port
      - every node of 7 reaches a device or a port
    * - planted fault
@@ -550,10 +858,12 @@ block rows are met on Magic's extracted netlists.
 
 The wiring capacitance of the nets that set the bandwidth is given below, the
 sum of every extracted capacitor on the net (scripts/netcap.py on the
-netlists of the same run). Signal and replica nets agree within 3.2%. inr
+netlists of the same run). Signal and replica nets agree within 3.3%. inr
 also carries the dummy photodiode's own plate, whose parasitics came to
-10.5 fF in a scratch extraction of the plate alone (not a make target), so
-inr without them is 71.9 fF, 2.6% above in.
+10.5 fF in a scratch extraction of the plate alone on an earlier drawing (not
+a make target), so inr without them is about 72.4 fF, 2.1% above in. The
+column before gives the frontend as drawn before its local references and
+holds were added.
 
 .. list-table::
    :header-rows: 1
@@ -562,51 +872,61 @@ inr without them is 71.9 fF, 2.6% above in.
      - Net pair
      - Capacitance (fF)
      - Mismatch (%)
+     - Before the references (fF)
      - First drawn frontend (fF)
    * - frontend
      - in, inr
+     - 70.9, 82.9
+     - 16.94 (2.1 without the dummy's plate)
      - 70.1, 82.4
-     - 17.5 (2.6 without the dummy's plate)
      - 97.4, 124.2
    * - frontend
      - outs, outr
+     - 67.8, 67.7
+     - 0.24
      - 67.8, 67.6
-     - 0.25
      - 95.9, 95.9
    * - frontend
      - g1, g1r
+     - 124.6, 124.8
+     - 0.19
      - 122.0, 122.6
-     - 0.42
      - 142.1, 142.2
    * - frontend
      - g4, g4r
+     - 32.5, 31.5
+     - 3.28
      - 32.2, 31.2
-     - 3.19
      - 51.3, 51.5
    * - postamp
      - inp, inn
      - 29.5, 30.2
      - 2.32
+     - 29.5, 30.2
      - not drawn then
    * - postamp
      - o1n, o1p
      - 32.1, 32.3
      - 0.75
+     - 32.1, 32.3
      - not drawn then
    * - postamp
      - outp, outn
      - 17.6, 17.5
      - 0.42
+     - 17.6, 17.5
      - not drawn then
    * - buffer
      - inp, inn
      - 15.6, 15.6
      - 0.09
+     - 15.6, 15.6
      - not drawn then
    * - buffer
      - outp, outn
      - 49.7, 49.8
      - 0.18
+     - 49.7, 49.8
      - not drawn then
 
 The last column gives the first drawn frontend (tree c0f7d69), whose mirrored
@@ -630,25 +950,27 @@ as a capacitor to vdd. The ports of the drawn blocks are listed below.
      - outs, outr
      - signal and replica outputs to the post-amplifier
    * - frontend
-     - vb3, vb5, vbp
-     - gate lines of the M3 sinks, of the M5 gate resistors (vss) and of the
-       booster sources XMB
+     - ifr, ibp
+     - currents from the slice into the local vb3 and vbp diodes
+   * - frontend
+     - en
+     - the channel's enable line from the slice
    * - postamp
      - inp, inn, outp, outn
      - differential input from outs and outr, output to the buffer
    * - postamp, buffer
      - ib
-     - bias current from the bias block, into the reference diode
+     - bias current from the slice, into the reference diode
    * - buffer
      - inp, inn, outp, outn
      - follower inputs, and the channel outputs into 150 fF each
 
 The picture below shows the three drawn blocks at one scale, made by ``make
-doc/layout.png``.
+doc/layout.png`` from the layouts of the same tree.
 
 .. image:: layout.png
 
-12. Behavioural model
+15. Behavioural model
 =====================
 
 model/camtia.va is a Verilog-A model of the whole channel, compiled by
@@ -686,16 +1008,16 @@ the CI run are listed below.
      - Value at tt
      - From
    * - a_in, f0_in, q_in
-     - 0.998, 2169 MHz, 0.717
+     - 0.998, 2182 MHz, 0.721
      - frontend_ac, transfer over the fitted load
    * - R, L, tau, C of the load
-     - 234.6 ohm, 2.56 nH, 36.8 ps, 348 fF
+     - 232.1 ohm, 2.54 nH, 36.5 ps, 347 fF
      - frontend_ac, impedance at outs
    * - k2, k3 of the frontend curve
-     - 0.562 /mA, 0.730 /mA^2
+     - 0.544 /mA, 0.684 /mA^2
      - frontend_ac, DC sweep of +-300 uA
    * - a_pa, f0_pa, q_pa
-     - 9.99, 2359 MHz, 0.858
+     - 9.98, 2358 MHz, 0.858
      - postamp_ac, gain from the pins
    * - v_sat
      - 0.740 V
@@ -704,22 +1026,21 @@ the CI run are listed below.
      - 0.849, 9007 MHz
      - buffer_ac
    * - f_hp
-     - 21.5 kHz
+     - 21.0 kHz
      - dcloop_ac
    * - i_white, i_rise, e_pa
-     - 23.7 pA/rtHz, 14.5 pA/rtHz, 2.68 nV/rtHz
+     - 23.9 pA/rtHz, 14.3 pA/rtHz, 2.68 nV/rtHz
      - frontend_ac and postamp_ac noise
 
 The model's fitted zero lies above its pole at tt (L/R of 11 ps against tau
-of 37 ps), so the load of this design is not inductive in the band. M5 is wider
+of 36 ps), so the load of this design is not inductive in the band. M5 is wider
 than a peaking design would use, to hold the peaking at ss_cold.
 
 The model bench was run at every corner by ``make model-corners``, although
 its rows are judged at tt only. The table compares it with the channel on
 the same netlist at each corner (the channel's noise is the noise row's).
-The record exceeds 10% at ss_cold (10.3%), so ``make model-corners`` ends
-with an error there. The row model_agreement is judged at tt, where it is
-met with 2.2%.
+The record stays within 10% at every corner, 7.9% worst at ss_cold. The row
+model_agreement is judged at tt, where it is met with 4.1%.
 
 .. list-table::
    :header-rows: 1
@@ -731,44 +1052,43 @@ met with 2.2%.
      - Channel noise (uA rms)
      - Model noise (uA rms)
    * - tt
-     - 1347
-     - 1377
-     - 2.2
+     - 1343
+     - 1398
+     - 4.1
      - 0.911
-     - 0.893
+     - 0.898
    * - ss_cold
-     - 1384
-     - 1526
-     - 10.3
+     - 1378
+     - 1486
+     - 7.9
+     - 0.867
      - 0.869
-     - 0.879
    * - ss_hot
-     - 1222
-     - 1311
-     - 7.3
+     - 1216
+     - 1271
+     - 4.5
      - 0.956
-     - 0.953
+     - 0.947
    * - ff_cold
-     - 1584
-     - 1522
-     - 3.9
-     - 0.873
-     - 0.829
+     - 1586
+     - 1619
+     - 2.1
+     - 0.874
+     - 0.857
    * - ff_hot
-     - 1135
-     - 1079
-     - 4.9
-     - 0.967
-     - 0.923
+     - 1133
+     - 1158
+     - 2.2
+     - 0.968
+     - 0.947
 
-The model's transimpedance is within 0.5 dB of the channel's at every corner.
 Its peaking is under 0.01 dB at every corner, while the channel's reaches
-0.86 dB at ss_cold, the corner of the largest bandwidth error (10.3%).
+0.86 dB at ss_cold, the corner of the largest bandwidth error (7.9%).
 
 ``make eye-model`` runs the eye of the eye bench on the model fitted at tt,
-once without noise and once with the model's input noise (0.893 uA rms) added
-as a PWL of Gaussian samples every 0.5 ns, seed 7. The eye opens 99.0 mV
-without noise, against 97.6 mV on the transistors, and 92.4 mV with noise.
+once without noise and once with the model's input noise (0.898 uA rms) added
+as a PWL of Gaussian samples every 0.5 ns, seed 7. The eye opens 97.9 mV
+without noise, against 97.6 mV on the transistors, and 91.4 mV with noise.
 
 ``make linearity-model`` sweeps THD at 100 MHz on 300 uA average against the
 input amplitude, on the model fitted at tt. The table compares it with the dr
@@ -785,31 +1105,32 @@ bench of the CI run on the transistors at tt.
      - 600
    * - THD, transistors (%)
      - 1.38
-     - 2.72
-     - 3.99
+     - 2.73
+     - 4.00
      - 5.67
-     - 7.08
+     - 7.09
    * - THD, model (%)
-     - 1.38
-     - 2.66
-     - 3.79
-     - 5.33
-     - 7.02
+     - 1.33
+     - 2.58
+     - 3.70
+     - 5.23
+     - 6.91
 
-THD reaches 3% at 229 uA pk-pk on the model, which gives a dynamic range of
-39.2 dB against the model's 0.893 uA of noise. The transistors give 38.7 dB
+THD reaches 3% at 236 uA pk-pk on the model, which gives a dynamic range of
+39.4 dB against the model's 0.898 uA of noise. The transistors give 38.7 dB
 at tt. The frontend curve was fitted over +-300 uA, so the model is valid up
 to 600 uA pk-pk.
 
 .. image:: thd.png
 
-13. Sign-off status
+16. Sign-off status
 ===================
 
-In the CI run, ``signoff run signoff/camtia.toml`` ended in SIGNOFF PASS, with
-the planted faults bias_startup_dead and postamp_second_pair_width caught,
-and ``signoff run`` on signoff/frontend.toml, postamp.toml and buffer.toml
-each ended in SIGNOFF PASS. CI took 4 min 1 s. signoff/pending holds the
+In the CI run, ``signoff run`` ended in SIGNOFF PASS on every configuration:
+camtia.toml, with the planted faults bias_startup_dead and
+postamp_second_pair_width caught; modes.toml, with the planted fault
+dcloop_pullup_polarity caught by the input-clamp row; and frontend.toml,
+postamp.toml and buffer.toml. CI took 16 min 1 s. signoff/pending holds the
 items below, none of which is a row of a configuration that exists.
 
 .. list-table::
@@ -824,10 +1145,17 @@ items below, none of which is a row of a configuration that exists.
      - the DC loop is not drawn, so its configuration and row dcloop_margin
        do not exist yet
    * - bias-drawn
-     - the bias is not drawn, so its configuration and row bias_startup do
+     - the bias core is not drawn, so its configuration and row bias_startup
+       do not exist yet
+   * - slice-drawn
+     - the slice is not drawn, so its configuration and row slice_copies do
        not exist yet
-   * - modes
-     - power-down (en) and signal strength (rssi) are not built, so
-       signoff/modes.toml and its four rows do not exist yet
+   * - layout-repairs
+     - the supply drop of the drawn frontend, the well check's test of the
+       ring's net, the ring ties and the post-amplifier's via3 arrays are
+       not repaired yet
+   * - macro
+     - the channel macro is not drawn, so its configuration and row
+       channel_function do not exist yet
    * - array
      - the four-channel array with shared bias is not built

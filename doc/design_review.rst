@@ -350,4 +350,128 @@ run that covers it.
        145 ohm before).
      - The peaking row, 0.86 dB worst at ss_cold against 0.95 dB before.
 
-@@NEWSECTION@@
+5. Review of power-down, signal strength and the bias split
+============================================================
+
+The table lists the findings on power-down, signal strength and the bias
+split, each with its fix in the current cut and the run that covers it.
+Figures come from the CI run of tree fc51421 on 2026-12-22 (``signoff run``
+on camtia.toml and modes.toml, and ``make blocks``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - In power-down the signal sink's gate is pulled to vdd, so its rssi
+       copy conducts and rssi reads 0.5 to 1 mA of light on a channel that
+       is off.
+     - serious
+     - A PMOS switch (xsps) in the source line of every PMOS of the rssi
+       mirrors opens with the enable line.
+     - The powerdown_current row at every corner, 0.40 uA worst at
+       ff_hot, with vsink pulled up and the copies in place.
+   * - R25
+     - The loop's offset current, about plus or minus 19 uA at tt, enters
+       the signal sink, so rssi against I/10 errs by 32 to 44% at 50 uA.
+     - serious
+     - rssi is read above its dark reading, and the standing copy is 0.7 of
+       the signal copy's ratio, so the dark reading stays positive and the
+       difference mirror never clips. The signal copy is two sink units and
+       the mirror 2:1 at L of 4 um, and an amplifier holds the copy's drain
+       at inr.
+     - The rssi_error row, 30 samples at every corner: 3.26% worst
+       against 10%, dark readings of 1.49 to 6.28 uA. The
+       bench voids a run whose dark reading is under 0.1 uA.
+   * - R26
+     - After a supply ramp with en high, vctl starts at 0 V and the sinks
+       are off while light flows, so in rises above vdd for 170 to 200 us.
+     - serious
+     - The pull-ups on vctl and vsink (w=2) follow the slice's enable line,
+       which stays low until the core's run rises. A 128 fF MIM carries su
+       up with the ramp, so run stays low until the start-up releases.
+     - The wakeup row's supply-ramp cases at 0 and 500 uA (in stays at or
+       below 0.67 V after a 10 us ramp with 500 uA), and the
+       powerdown_clamp row, 0.71 V worst.
+   * - R27
+     - A pull-up on gst feeds the integrator's bias through its filter, so a
+       part whose offset drives vctl low wakes with the sinks off.
+     - serious
+     - gst is not pulled up. en low holds ib and o1 at vss and pt at vdd.
+     - The powerdown_current and wakeup rows at every corner. The signal
+       strength samples show the integrator's spread in the dark reading.
+   * - R30
+     - With every bias line off, nothing holds g1, and M1 conducts from M4
+       into the clamping sink (135 to 192 uA at the cold corners).
+     - serious
+     - XMH and XMHr hold g1 and g1r at vss in power-down. They are minimum
+       size and placed as a mirrored pair, and g1 gains 2.5 fF of wiring.
+     - The powerdown_current row from a supply ramp with en at vss at every
+       corner, so no node set picks the state (0.022 to 0.40 uA).
+   * - R31
+     - A slice whose channel is off still feeds its nref pull-down and vbp
+       pull-up from the running core, 52 to 63 uA.
+     - serious
+     - Every slice copy on a shared line has a series switch opened by the
+       enable line, 0.35 um long so that its leakage stays low.
+     - slice_off (``make blocks``): the channel draws 0.47 uA worst
+       from a running core. Minimum-length switches drew 19 uA at ff_hot.
+   * - R32
+     - A start-up released by a slice's nref restarts the injector whenever
+       that slice powers down.
+     - serious
+     - The injector is released by the Vgs/R copy diode nv of the core, and
+       run is taken from the same release.
+     - The startup row (0.25 us worst) and the planted fault
+       bias_startup_dead, and slice_off, in which run stays high while the
+       channel is off.
+   * - R33
+     - With the core off and en high, the channel is half off: the clamp or
+       the g1 hold follows en alone.
+     - serious
+     - run is low whenever the core's en is low, the injector has a series
+       switch of its own, and every power-down action follows the slice's
+       one enable line, en and run.
+     - slice_off: core off with the channel's en high and 1 mA on in, the
+       enable line stays under 0.1 mV and in at 0.71 V or less.
+   * - R35
+     - The vbp and vb3 lines, set against the bias block's rails, carry the
+       supply drop between the bias and the channel into XMB and M3.
+     - minor
+     - The vbp diode with its MIM, the vb3 diode with its filter, and vb5
+       sit in the frontend beside XMB and M3, fed by ifr and ibp. Their
+       sources take the XMB and M3 halves' own supply lines.
+     - frontend_op (``make blocks``) prints the booster current with the
+       local vbp diode at every corner, 101 to 180 uA. The
+       frontend's supply straps still drop up to about 10 mV at ff_hot,
+       which is open under the later layout repairs (R36).
+
+The findings below are not built yet and are held open by the rows
+dcloop-drawn, bias-drawn, slice-drawn, macro and array of signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 50 42
+
+   * - Id
+     - Failing case
+     - Covered by
+   * - R34
+     - A neighbour's wake-up record cannot run in CI.
+     - not yet built (pending row array)
+   * - R36 to R39, R41
+     - The drawn frontend's supply drop, the well check's test of the
+       ring's net, single-contact ring ties, the post-amplifier's via3
+       arrays, and the slice row's reference.
+     - not yet built (pending rows wells, dcloop-drawn, bias-drawn and
+       slice-drawn)
+   * - R40, R42 to R44
+     - Rail differences between the core and its slices, a macro that
+       cannot be arrayed, decoupling left out of the schematic, and the
+       CPU time of the extracted macro's eye.
+     - not yet built (pending row macro)

@@ -15,6 +15,12 @@ and 150 fF receiver inputs. The post-amplifier bench takes ibpa from the bias
 cell and drives its inputs at the frontend output level of each corner
 (0.88 V at 1.71 V, 0.99 V at 1.8 V, 1.10 V at 1.89 V).
 
+The tables were not run again after the bias was split into a reference core
+and a slice, which moved the vb3 and vbp references into the frontend. The
+datasheet's bias section gives the slice's currents from the bias_start bench
+of its CI run, and its design review the booster current that frontend_op of
+the same run gives at every corner.
+
 The table lists each node of the headroom budget with its target and the
 value at each corner.
 

@@ -52,45 +52,51 @@ and no logic bench, OpenROAD flow or logic fault applies.
 
 ## 2. Results
 
-The table below is copied from build/signoff/camtia/spec/table.md of the run
-`signoff run signoff/camtia.toml` (signoff 1.6c, ngspice 45) that `make check`
-made in `.ci/run` on a clean clone of tree 523e6a2 on 2026-12-21 (4 min 1 s
-in all). Every channel bench of that run simulated the extracted frontend,
-post-amplifier and buffer (Magic's capacitances, fingers joined) with the DC
-loop and the bias as schematics, and the model rows come from the Verilog-A
-model fitted to those netlists. signoff marks each row "met on the
-schematic", because two of the five cells have no layout, and its note names
-them (bias and dcloop). The column Netlist says where each figure comes from.
+The table below is copied from build/signoff/camtia/spec/table.md and
+build/signoff/modes/spec/table.md of the runs `signoff run
+signoff/camtia.toml` and `signoff run signoff/modes.toml` (signoff 1.6c,
+ngspice 45) that `make check` made in `.ci/run` on a clean clone of tree
+fc51421 on 2026-12-22 (16 min 1 s in all). Every channel bench of those
+runs simulated the extracted frontend, post-amplifier and buffer (Magic's
+capacitances, fingers joined) with the DC loop, the bias core and the slice
+as schematics, and the model rows come from the Verilog-A model fitted to
+those netlists. signoff marks each row "met on the schematic", because three
+of the six cells have no layout, and its note names them (bias, slice and
+dcloop). The column Netlist says where each figure comes from.
 
 | Row | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| transimpedance at 1 MHz | at least 60 | 64.35 | dBohm | ss_cold | three blocks extracted | met |
-| -3 dB bandwidth | at least 700 | 1135 | MHz | ff_hot | three blocks extracted | met |
+| transimpedance at 1 MHz | at least 60 | 64.39 | dBohm | ss_cold | three blocks extracted | met |
+| -3 dB bandwidth | at least 700 | 1133 | MHz | ff_hot | three blocks extracted | met |
 | in-band peaking | at most 1.5 | 0.86 | dB | ss_cold | three blocks extracted | met |
-| input noise, 1 MHz to 1 GHz | at most 1.2 | 0.967 | uA rms | ff_hot | three blocks extracted | met |
-| THD, 100 uA pk-pk on 300 uA at 100 MHz | at most 3 | 1.73 | % | ss_cold | three blocks extracted | met |
-| output offset at 500 uA, 30 samples a corner | at most 30 | 4.6 | mV | ss_cold, sample 18 | three blocks extracted | met |
-| power at zero photocurrent | at most 21 | 13.29 | mW | tt | three blocks extracted | met |
-| DC loop cutoff | at most 100 | 28.7 | kHz | ff_cold | three blocks extracted | met |
-| DC loop phase margin | at least 60 | 77.8 | deg | ss_hot | three blocks extracted | met |
-| bias start-up after the ramp | at most 10 | 1.13 | us | ss_cold | three blocks extracted | met |
+| input noise, 1 MHz to 1 GHz | at most 1.2 | 0.968 | uA rms | ff_hot | three blocks extracted | met |
+| THD, 100 uA pk-pk on 300 uA at 100 MHz | at most 3 | 1.74 | % | ss_cold | three blocks extracted | met |
+| output offset at 500 uA, 30 samples a corner | at most 30 | 5.1 | mV | ss_cold, sample 15 | three blocks extracted | met |
+| power at zero photocurrent | at most 21 | 13.36 | mW | tt | three blocks extracted | met |
+| DC loop cutoff | at most 100 | 28.4 | kHz | ff_cold | three blocks extracted | met |
+| DC loop phase margin | at least 60 | 78.0 | deg | ss_hot | three blocks extracted | met |
+| bias start-up after the ramp | at most 10 | 0.25 | us | ss_cold | three blocks extracted | met |
 | eye opening at tt | at least 35 | 97.6 | mV | tt | three blocks extracted | met |
-| eye opening, every corner | at least 25 | 82.5 | mV | ss_cold | three blocks extracted | met |
-| model bandwidth | at least 700 | 1377 | MHz | tt | model | met |
-| model bandwidth against the channel's | at most 10 | 2.2 | % | tt | model and three blocks extracted | met |
-| bandwidth (stretch) | at least 900 | 1135 | MHz | ff_hot | three blocks extracted | met |
-| dynamic range (stretch) | at least 36 | 37.1 | dB | ss_cold | three blocks extracted | met |
+| eye opening, every corner | at least 25 | 82.7 | mV | ss_cold | three blocks extracted | met |
+| model bandwidth | at least 700 | 1398 | MHz | tt | model | met |
+| model bandwidth against the channel's | at most 10 | 4.1 | % | tt | model and three blocks extracted | met |
+| power-down supply current, en at vss | at most 20 | 0.40 | uA | ff_hot | three blocks extracted | met |
+| V(in) at 1 mA, en at vss | at most 1.0 | 0.71 | V | ss_hot | three blocks extracted | met |
+| wake-up, worst of en rising and a supply ramp | at most 300 | 95 | us | ss_cold | three blocks extracted | met |
+| rssi above dark against I/10, 30 samples a corner | at most 10 | 3.3 | % | ff_cold, sample 3 | three blocks extracted | met |
+| bandwidth (stretch) | at least 900 | 1133 | MHz | ff_hot | three blocks extracted | met |
+| dynamic range (stretch) | at least 36 | 37.0 | dB | ss_cold | three blocks extracted | met |
 
-That run ended in SIGNOFF PASS, with the planted start-up fault and the
-post-amplifier fault that moves the model's bandwidth both caught. Each drawn
-block has its own configuration, and each of their runs on the same tree
-ended in SIGNOFF PASS. The table gives their block rows, all on Magic's
-extracted netlists.
+Both runs ended in SIGNOFF PASS, with the planted start-up fault, the
+post-amplifier fault that moves the model's bandwidth and the power-down
+pull-up fault all caught. Each drawn block has its own configuration, and
+each of their runs on the same tree ended in SIGNOFF PASS. The table gives
+their block rows, all on Magic's extracted netlists.
 
 | Block | Row | Limit | Worst | Where | Area (um2) |
 |---|---|---|---|---|---|
-| frontend | frontend_ac.bw_mhz | at least 1000 MHz | 1377 MHz | ff_hot | 19335 |
-| postamp | postamp_ac.bw_mhz | at least 1400 MHz | 1473 MHz | ff_hot | 7920 |
+| frontend | frontend_ac.bw_mhz | at least 1000 MHz | 1416 MHz | ss_hot | 19335 |
+| postamp | postamp_ac.bw_mhz | at least 1400 MHz | 1474 MHz | ff_hot | 7920 |
 | buffer | buffer_ac.bw_mhz | at least 4000 MHz | 6714 MHz | ss_hot | 2380 |
 
 The items still open, with their reasons, are listed in signoff/pending,
@@ -98,7 +104,8 @@ which CI prints after every run. The crossing corners are recorded in
 doc/crossings.rst and the operating point in doc/operating_point.rst. The
 datasheet, doc/datasheet.rst, gives every characteristic with its least,
 typical and worst figure, and the DC loop's step recovery, overload, supply
-rejection, output common mode, layout and model.
+rejection, output common mode, the bias, power-down and wake-up, signal
+strength, layout and model.
 
 The Verilog-A model model/camtia.va (OpenVAF, compiled by `make build`) holds
 the input pole pair, the active-inductor load as a fitted R, L and pole with
@@ -119,7 +126,11 @@ shorted dummy at each end, and each script prints the centroid offset of its
 pairs. M4 and M4r sit in four isolated p-wells in deep n-well, and the
 post-amplifier's first pair in one, each ring tied to vdd. Every wire and
 via that carries DC current is sized from the kit's current densities, with
-the current of each net written beside its width in the script. The picture
+the current of each net written beside its width in the script, and the
+frontend's script also gives the resistance and drop of its supply paths at
+ff_hot. The
+frontend holds its own vb3 and vbp references beside M3 and XMB, on the
+supply lines of those devices, and its power-down holds. The picture
 below is made by `make doc/layout.png` from the GDS that `make layout` builds
 (never committed).
 
@@ -170,7 +181,7 @@ root, which CI runs first.
 
 | Target | What it runs |
 |---|---|
-| `make blocks` | the block benches at the five corners on the extracted blocks, and the device tables (frontend_op, postamp_op, buffer_op, noise_parts) on the schematic |
+| `make blocks` | the block benches at the five corners on the extracted blocks, the device tables (frontend_op, postamp_op, buffer_op, noise_parts) on the schematic, and slice_off of modes.toml (a channel off beside a running core, and the core off under an enabled channel) |
 | `make offset-zero` | the offset bench at zero photocurrent, 30 samples at each corner |
 | `make recovery` | the DC loop after a 0 to 500 uA photocurrent step, at the five corners |
 | `make overload` | the eye and the DC loop under PRBS7 of 1 mA pk-pk on 500 uA, at the five corners |

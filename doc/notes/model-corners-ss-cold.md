@@ -11,3 +11,7 @@ The channel peaks 0.86 dB at ss_cold, and the fitted model peaks under 0.01 dB a
 ## 3. Fix
 
 None yet. The row model_agreement is judged at tt only, where the model is within 2.2%, and the record is written down in the datasheet's model section as missed at ss_cold.
+
+## 4. Later run
+
+After the bias split, `make model-corners` on tree fc51421 gave 7.9% at ss_cold (1378 MHz on the channel) and 2.1 to 4.5% at the other corners, all within 10%, and ended without an error. The channel still peaks 0.86 dB at ss_cold and the model does not, so the cause above stands.
