@@ -6,10 +6,9 @@
 * n2 and pv are the PMOS gate lines and n1 and nv the NMOS gate lines that the
 * channel slices copy. The PMOS on n2 and pv have a series switch of their
 * own width and length, as every slice copy has, so the switch drops cancel
-* in the ratio.
-* The NMOS diodes have none, because switches in their sources sent every
-* operating point of a bench through slow true gmin stepping at ff_cold. The
-* slice's NMOS copies take switches four times their width instead.
+* in the ratio. The NMOS diodes have none, because switches in their sources
+* sent every operating point of a bench through slow true gmin stepping at
+* ff_cold. The slice's NMOS copies take switches four times their width.
 .subckt bias vdd vss en n1 n2 nv pv run
 
 * ---------------------------------------------------------------- enable

@@ -7,10 +7,13 @@
 * source, so a slice whose channel is off draws nothing from a running core.
 * A PMOS copy's switch has its own width, as the core's PMOS on that line
 * has, so the switch drops cancel in the ratio. The core's NMOS diodes have
-* no switch, so an NMOS copy's switch is four times its width, which drops
-* under 0.1 mV. Every switch is l=0.35, because at l=0.15 the open switches
-* of a channel that is off leaked 19 uA from a running core at ff_hot. Each 10 uA flat unit is 2.4 uA of beta current
-* (w=8 on n2) and 7.6 uA of Vgs/R current (w=20 on pv).
+* no switch, so an NMOS copy's switch is four times its width and drops
+* 0.35 mV at ff_hot, under 1% of the copy's current. The PMOS switches drop
+* about 2.7 mV there. Every switch is l=0.35, because at l=0.15 the switches
+* of a channel that is off leaked 19 uA from a running core at ff_hot.
+*
+* Each 10 uA flat unit is 2.4 uA of beta current (w=8 on n2) and 7.6 uA of
+* Vgs/R current (w=20 on pv).
 .subckt slice vdd vss en run n1 n2 nv pv ifr ibp ibpa ibbuf ibloop on
 
 * ---------------------------------------------------------------- enable line
