@@ -19,6 +19,54 @@ set diode    {nfet 5.0 0.5  2}
 # inner strip carries two fingers, an end strip one.  Figures with ib high:
 #   follower strips: 0.22 mA end, 0.44 mA inner   3 via1 cuts each, 0.87 mA
 #   sink strips:     0.06 mA end, 0.12 mA inner   2 via1 cuts each, 0.58 mA
+#
+# Supply wiring at ff_hot, from met1 and met2 at 0.125 ohm a square, met3 at
+# 0.047, via1 4.5 ohm and via2 3.41 ohm a cut.  Each vdd row strap feeds one
+# half of each follower (1.48 mA), and the vss plate takes all four sink
+# halves (2.96 mA).  The diode's 0.1 mA leaves by the right vss rail.  Both
+# ports sit on the left rails.  Currents and drops come from a nodal solve of
+# the drawn rails, straps, band, plate and ring lines, with every strip a
+# load at its own x, down to the strip's metal1.  A piece that feeds strips
+# along its length gives the current at its feed end and the drop to its
+# farthest strip.  A piece met in both vdd rows or on both sides is listed
+# once, with its larger current.  The plate counts as one 8.0 um sheet along
+# x, and each ring line as bare 0.23 um met1 with a via1 and a via2 at each
+# end, which overstates it.  The last two columns give the drop in mV, at
+# ff_hot and with ib 20% high.
+#   piece                          size (um)     ohm    mA     mV    ib high
+#   vdd via2, rail to strap        2 x 2 cuts    0.85   1.60   1.4   1.7
+#   vdd rail met3, left            36.7 x 1.0    1.72   1.36   2.3   2.9
+#   vdd rail met3, right           36.7 x 1.0    1.72   0.12   0.2   0.2
+#   vdd strap met2, rail to half   15.4 x 0.82   2.35   1.60   3.8   4.6
+#   vdd strap met2, over a half    2.24 x 0.92   0.30   1.60   0.4   0.5
+#   vdd strap met2, half to half   13.3 x 0.82   2.02   0.86   1.7   2.1
+#   vdd strap, rail to rail        with via2     9.03   1.60   7.8   9.4
+#   follower drain via1            3 cuts        1.50   0.37   0.6   0.7
+#   vss via2, rail to band         2 x 4 cuts    0.43   2.74   1.2   1.4
+#   vss band met2, rail to plate   9.13 x 1.6    0.71   2.74   2.0   2.4
+#   vss plate met2                 27.3 x 8.0    0.43   2.74   0.5   0.7
+#   vss band, rail to rail         with via2     2.71   2.74   3.4   4.2
+#   sink source via1               2 cuts        2.25   0.10   0.2   0.3
+#   vss rail met3, left            39.0 x 1.0    1.83   0.24   0.2   0.3
+#   vss rail met3, right           39.0 x 1.0    1.83   0.14   0.1   0.1
+#   vss ring line, rail to rail    45.5 x 0.23  40.6    0.08   3.3   4.0
+#   diode via2, rail to strap      1 cut         3.41   0.10   0.3   0.4
+#   diode strap met2               23.6 x 0.6    4.91   0.10   0.5   0.6
+#   diode source via1              2 cuts        2.25   0.05   0.1   0.1
+#
+# Strips against their port, from the same solve, in mV:
+#   strips                         ff_hot        ib high
+#   fa drains, row 1 left          5.8 to 6.0    7.1 to 7.3
+#   fb drains, row 1 right         7.9           9.6
+#   fb drains, row 4 left          7.4 to 7.5    9.0 to 9.1
+#   fa drains, row 4 right         8.9           10.8
+#   sink sources, left halves      3.2 to 3.7    3.9 to 4.5
+#   sink sources, right halves     3.7 to 3.9    4.5 to 4.7
+#   diode sources                  4.3           5.2
+# The worst drop is 8.9 mV (10.8 mV with ib high), at fa's drains in row 4,
+# because the right vdd rail is fed only across the row straps.  The diode's
+# sources sit 0.4 to 1.0 mV above the sinks' sources.  Without the ring
+# lines the sinks' sources would reach 4.4 mV and the diode's 5.3 mV.
 set follower_cuts 3
 set sink_cuts     2
 set diode_cuts    2
