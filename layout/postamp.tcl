@@ -42,6 +42,59 @@ set ports {vdd vss inp inn outp outn ib}
 #   o1n, o1p   0.89 a side, 0.44 a load strip     met4 0.8 um; 2 via3 a row (0.96); 2 via1 and 2 via2 a strip
 #   d1a, d1b   0.89 a side                        met4 0.8 um; 2 via3 a row (0.96)
 #   ib         0.14                               met4 0.4 um; 1 via3
+#
+# Resistance and drop at the currents above, from the drawn geometry at 0.125
+# ohm a square (met2) and 0.047 (met3, met4), and 9.3 ohm a cut (mcon), 4.5
+# (via1) and 3.41 (via2, via3).  The vdd port is taken on metal3 at (-21.05,
+# 2.53) um and the vss port on metal4 at (-40.0, -41.32) um.  A line with
+# several taps is summed segment by segment with the current beyond each tap.
+# A part's metal2 strap is fed at its centre, so each half carries half the
+# part, taken off evenly along its length (I R / 2).  The metal2 under the
+# load line and the second vss path through r4a's body line are left out, so
+# every figure is an upper bound.
+#   vdd path                  drawn                       ohm    mA     mV
+#   line, port to rl1 heads   met3 1.1 x 4.9 um, 3 taps   0.21   3.36   0.59
+#   line, on to rl2 heads     met3 1.0 x 8.3 um           0.39   2.04   0.79
+#   line along rl2 heads      met3 1.0 x 5.7 um, 3 taps   0.27   1.53   0.27
+#   rl1 head                  2 via2, 2 via1, 24 mcon     4.34   0.44   1.91
+#   rl2 head                  2 via2, 2 via1, 24 mcon     4.34   0.51   2.21
+#   port to rl1a, rl1b strip                                            1.9 to 2.5
+#   port to rl2a, rl2b strip                                            3.6 to 3.9
+#   vss path                  drawn                       ohm    mA     mV
+#   vertical, r4a to r4b      met4 1.2 x 8.3 um           0.32   3.06   0.99
+#   vertical, r4b to r5a      met4 1.2 x 8.3 um           0.32   2.04   0.66
+#   vertical, r5a to r5b      met4 1.2 x 8.3 um           0.32   1.02   0.33
+#   via3, r4a                 3 cuts                      1.14   0.88   1.00
+#   via3, r4b r5a r5b         3 cuts                      1.14   1.02   1.16
+#   r4a line, to near mt1     met3 0.6 x 17.6 um          1.38   0.88   1.21
+#   r4a line, on to far mt1   met3 0.6 x 44.8 um          3.51   0.44   1.55
+#   r4b line, to near mt1     met3 0.6 x 10.2 um          0.80   1.02   0.81
+#   r4b line, on to far mt1   met3 0.6 x 44.8 um          3.51   0.58   2.04
+#   r4b line, on to md        met3 0.6 x 29.8 um          2.34   0.14   0.33
+#   r5 line, to near mt2      met3 0.6 x 15.2 um          1.19   1.02   1.22
+#   r5 line, on to far mt2    met3 0.6 x 49.6 um          3.88   0.51   1.98
+#   via2, mt1 part            2 cuts                      1.71   0.44   0.75
+#   via2, mt2 part            2 cuts                      1.71   0.51   0.87
+#   via2, md                  2 cuts                      1.71   0.14   0.24
+#   strap half, mt1           met2 0.6 x 21.5 um          4.48   0.22   0.49
+#   strap half, mt2           met2 0.6 x 23.9 um          4.97   0.26   0.63
+#   strap half, md            met2 0.6 x 6.5 um           1.35   0.07   0.05
+#   source strip              1 via1, 14 mcon             5.16   0.017  0.09
+#   port to mt1 sources                                                 3.0 to 6.3
+#   port to md source                                                   5.7
+#   port to mt2a, mt2b sources                                          5.0 to 7.9
+#   joining strap             drawn                       ohm    mA     mV
+#   vdd vertical, r1 to r2b   met4 0.4 x 18.5 um, 2 via3  9.0    0      0
+#   vdd vertical, r1 to tap   met4 0.4 x 27.8 um, 2 via3  10.1   0      0
+#   well tap                  1 via2, 1 via1, 1 mcon      17.2   0      0
+#   vss vertical, r4a to r1   met4 0.4 x 40.2 um, 2 via3  11.5   0      0
+#   vss vertical, r4a to rs2  met4 0.4 x 26.0 um, 2 via3  9.9    0      0
+# Worst drop: 7.9 mV from the vss port to either end source strip of mt2a's
+# part in r5b (x = 1.1 and 48.5 um).  The centre source strips sit 4.3 (mt1,
+# mean of four), 5.7 (md) and 6.1 mV (mt2a and mt2b alike) above the port.
+# The vdd label lands on the vertical's single via3.  A parent must join vdd
+# on metal3, because that cut and the 0.4 um metal4 cannot carry 3.80 mA.
+#
 # Every part drops 2 via2 (0.96) from its 0.6 um metal2 strap (1.7) onto a
 # 0.6 um metal3 band (4.1).  Strips: m2 carries 0.254 a strip against 0.29 a
 # via1 cut, so it takes two cuts; mc1 (0.148), m1 (0.037), mt1 and mt2
