@@ -807,8 +807,11 @@ isolated p-wells in deep n-well with their bodies on outs and outr, and the
 post-amplifier's first pair in one with its body on s1, each ring tied to
 vdd. Every wire and via that carries DC current is sized from the kit's
 current densities at the current of the worst corner, which each script
-writes beside the width, and the frontend's current table also gives the
-resistance and the drop at ff_hot of its supply paths. The frontend also
+writes beside the width, with the resistance and the drop at ff_hot of every
+supply path. Those drops reach about 10 mV in the frontend, 7.9 mV in the
+post-amplifier and 8.9 mV in the buffer from a port to the farthest device,
+against 1 mV a strap in the layout rules, and no capacitance-only extraction
+shows them. They stay open until the blocks are repaired. The frontend also
 holds its local references: the vb3 diode pair on the diagonal of the M3
 quad with its sources on the M3 halves' own vss lines, the vbp diode beside
 an XMB half on that half's own vdd line, the vb3 filter and the vbp MIM, and
@@ -1151,9 +1154,10 @@ items below, none of which is a row of a configuration that exists.
      - the slice is not drawn, so its configuration and row slice_copies do
        not exist yet
    * - layout-repairs
-     - the supply drop of the drawn frontend, the well check's test of the
-       ring's net, the ring ties and the post-amplifier's via3 arrays are
-       not repaired yet
+     - the supply drops of the drawn blocks, the Kelvin connection of the
+       post-amplifier's and buffer's reference diodes, the post-amplifier's
+       vdd label, the well check's test of the ring's net, the ring ties and
+       the post-amplifier's via3 arrays are not repaired yet
    * - macro
      - the channel macro is not drawn, so its configuration and row
        channel_function do not exist yet

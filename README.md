@@ -126,9 +126,10 @@ shorted dummy at each end, and each script prints the centroid offset of its
 pairs. M4 and M4r sit in four isolated p-wells in deep n-well, and the
 post-amplifier's first pair in one, each ring tied to vdd. Every wire and
 via that carries DC current is sized from the kit's current densities, with
-the current of each net written beside its width in the script, and the
-frontend's script also gives the resistance and drop of its supply paths at
-ff_hot. The
+the current of each net written beside its width in the script, with the
+resistance and drop of every supply path at ff_hot. Those drops reach 8 to
+10 mV from a port to the farthest device in each block, and are listed in
+signoff/pending until the blocks are repaired. The
 frontend holds its own vb3 and vbp references beside M3 and XMB, on the
 supply lines of those devices, and its power-down holds. The picture
 below is made by `make doc/layout.png` from the GDS that `make layout` builds
