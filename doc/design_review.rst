@@ -452,7 +452,8 @@ on camtia.toml and modes.toml, and ``make blocks``).
        which is open under the later layout repairs (R36).
 
 The findings below are not built yet and are held open by the rows
-dcloop-drawn, bias-drawn, slice-drawn, macro and array of signoff/pending.
+layout-repairs, dcloop-drawn, bias-drawn, slice-drawn, macro and array of
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -468,8 +469,10 @@ dcloop-drawn, bias-drawn, slice-drawn, macro and array of signoff/pending.
      - The drawn frontend's supply drop, the well check's test of the
        ring's net, single-contact ring ties, the post-amplifier's via3
        arrays, and the slice row's reference.
-     - not yet built (pending rows wells, dcloop-drawn, bias-drawn and
-       slice-drawn)
+     - not yet built (pending rows layout-repairs, dcloop-drawn, bias-drawn
+       and slice-drawn). The current tables of the three drawn scripts now
+       give each supply path's resistance and drop at ff_hot, 7.9 to about
+       10 mV from a port to the farthest device.
    * - R40, R42 to R44
      - Rail differences between the core and its slices, a macro that
        cannot be arrayed, decoupling left out of the schematic, and the
