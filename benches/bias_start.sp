@@ -85,10 +85,14 @@ let i_su    = abs(@m.xb1.xmsua.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xb1.xmsi.m
 let i_leak  = mean(i_su * late) / nlate * 1e6
 let i_bias  = -mean(i(vdd1) * late) / nlate * 1e6
 
+* A core that never starts leaves run low, and its currents reach 90% of
+* their own near-zero end at once. It is given the whole window, so that the
+* row fails with a figure rather than voiding the run.
 if runhigh and onhigh
   echo "t_start_us = $&tstart"
 else
-  echo "error: run or the enable line is low after the ramp"
+  echo "bias_start: run or the enable line is low after the ramp"
+  echo "t_start_us = 150"
 end
 echo "t_start_fast_us = $&tfast"
 echo "t_start_slow_us = $&tslow"
