@@ -74,7 +74,10 @@ The subcircuit camtia (cells/camtia.spice) has the pins below.
      - differential output, each driving 150 fF; outp rises with photocurrent
    * - en
      - input
-     - channel on at vdd, off at vss; the testbenches drive it through 2 kohm
+     - logic input, channel on at vdd and off at vss. It must be driven by a
+       gate on vdd with a logic edge, or tied to vdd, as the testbenches drive
+       it through 2 kohm. An en that rises slowly can fail to start the bias
+       core, which then stalls with run high, and the channel does not work.
    * - rssi
      - output
      - current into a load to vss, one tenth of the average photocurrent above
@@ -598,11 +601,11 @@ The start-up injects into n2 while su is high. su is released by the
 Vgs/R copy diode nv, which conducts only once both references run, and a
 128 fF MIM carries su up with a supply ramp. The core's line run is high once
 su is released and en is high. The slice forms the channel's enable line as
-en and run, so a channel whose core is off or not yet running is held in
-power-down whatever its en says. The start-up row gives 0.25 us
-worst (ss_cold) after a 1 us and a 100 us ramp, and the planted
-fault bias_startup_dead, which wires the injector's switch to the inverted
-enable, is caught at every corner.
+en and run. With en driven as section 3 gives, a channel whose core is off
+or not yet running is therefore held in power-down whatever its en says.
+The start-up row gives 0.25 us worst (ss_cold) after a 1 us and a 100 us
+ramp, and the planted fault bias_startup_dead, which wires the injector's
+switch to the inverted enable, is caught at every corner.
 
 12. Power-down and wake-up
 ==========================

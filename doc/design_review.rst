@@ -450,6 +450,12 @@ on camtia.toml and modes.toml, and ``make blocks``).
        local vbp diode at every corner, 101 to 180 uA. The
        frontend's supply straps still drop up to about 10 mV at ff_hot,
        which is open under the later layout repairs (R36).
+   * - en edge
+     - The injector and the n2 pull-up, both on en, conduct together while
+       en rises slowly, which can stall the core with run high.
+     - minor
+     - The datasheet's pins table requires a logic edge.
+     - None. No bench ramps en slowly.
 
 The findings below are not built yet and are held open by the rows
 layout-repairs, dcloop-drawn, bias-drawn, slice-drawn, macro and array of

@@ -46,9 +46,11 @@ The blocks are hand-written SPICE subcircuits, one a file, listed below.
 | slice | cells/slice.spice | the channel's current copies (ifr, ibp, ibpa, ibbuf, ibloop), each with a series switch, and the enable line, en and run |
 | camtia | cells/camtia.spice | top level, one core and one slice on the pin en, ports vdd vss in outp outn en rssi |
 
-camtia has no clock and no state. Its one control input, en, switches bias
-currents on and off through transistors, so the channel contains no logic,
-and no logic bench, OpenROAD flow or logic fault applies.
+camtia has no clock and no state. Its one control input, en, must be driven
+by a gate on vdd with a logic edge, because an en that rises slowly can leave
+the bias core stalled. en switches bias currents on and off through
+transistors, so the channel contains no logic, and no logic bench, OpenROAD
+flow or logic fault applies.
 
 ## 2. Results
 
