@@ -598,11 +598,11 @@ copies take switches four times their width instead. Every switch is
 core at ff_hot.
 
 The start-up injects into n2 while su is high. su is released by the
-Vgs/R copy diode nv, which conducts only once both references run, and a
-128 fF MIM carries su up with a supply ramp. The core's line run is high once
-su is released and en is high. The slice forms the channel's enable line as
-en and run. With en driven as section 3 gives, a channel whose core is off
-or not yet running is therefore held in power-down whatever its en says.
+Vgs/R copy diode nv, and a 128 fF MIM carries su up with a supply ramp. The
+core's line run is high once su is released and en is high. The slice forms
+the channel's enable line as en and run. With en driven as section 3 gives,
+nv conducts only once both references run, so a channel whose core is off or
+not yet running is held in power-down whatever its en says.
 The start-up row gives 0.25 us worst (ss_cold) after a 1 us and a 100 us
 ramp, and the planted fault bias_startup_dead, which wires the injector's
 switch to the inverted enable, is caught at every corner.
